@@ -15,7 +15,7 @@ if $?conv = 0
 end
 let cell = v(cellnum)[0]
 let half = v(halfnum)[0]
-let vth = 0.5*v(vdd)[0]
+let vth = 0.5*vecmax(v(vdd))
 set ok = 1
 let t_rev = -1
 let t_valid = -1

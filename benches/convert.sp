@@ -11,6 +11,7 @@ Lofkel conversion of one cell against its true ratio
 .include benches/converter_core.inc
 .include benches/converter_pins.inc
 .include cells/ctrl_cosim.sp
+.include sg13g2_stdcell.spice
 
 * The logic answers 10 ns after a CLK edge, within the longest time step, so
 * that d_cosim never has to cut a step back, which stopped runs with a time
@@ -20,20 +21,16 @@ xctrl vdd 0 clk en start addr0 addr1 addr2 rdy dout phase rst preset int swap re
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + code0 code1 code2 code3 code4 code5 code6 code7 valid ctrl_cosim
 
-* Every node gets a 1 Gohm shunt (a simulator option). Without it the floating
-* internal node of a logic stack, kicked beyond a rail at a PHASE edge, turned
-* into a NaN and stopped the run. The shunt is too strong: the nodes around the
-* summing node draw 0.34 nA each, an offset charge of up to 0.13 step a cycle
-* in the offset bench (doc/failures.md, entry 5).
-.option method=gear reltol=1e-4 rshunt=1e9
+* cshunt puts 1 fF from every node to ground, a floor of wire load that
+* draws no current. trtol stays at the 1 that XSPICE sets for the bridges,
+* because runs with trtol 7 stopped with a NaN (doc/failures.md, entry 13).
+.option method=gear reltol=1e-4 cshunt=1f
 
-* The conversion ends about 135 us after EN.
-.tran 1n {8u + (2*half + 8)*500n} 0 10n
+* VALID rises at about 134.5 us at typical, 1 us before the end.
+.tran 1n {3.5u + (2*half + 8)*500n} 0 10n
 
 .control
 set num_threads=1
-* keep trtol at 7, which XSPICE would lower to 1 for the bridges
-set xtrtol=7
 save v(phase) v(xcore.fire) v(vdd) v(cellnum) v(halfnum) v(careanum) v(rev) v(valid) v(b) v(xcore.vint) v(xcore.vcm) v(dout)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(xcore.fa) v(xcore.xkm.ft) v(xcore.rsa) v(xcore.rsb)

@@ -4,7 +4,10 @@
 * The deck sets the parameters cell and start_level (0 keeps START low).
 
 * Supply and bench reference
-vsup   vdd_s 0 {vdd}
+* The supply ramps up from zero, so that the operating point is that of a
+* dead circuit. With the supply at its level the operating point at ss_cold
+* hung on gmin and source stepping (doc/failures.md, entry 13).
+vsup   vdd_s 0 pwl(0 0 100n {vdd})
 rsup   vdd_s vdd 0.5
 vref   vbref_s 0 {vbref}
 rref   vbref_s vbref 1k

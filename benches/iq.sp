@@ -34,10 +34,9 @@ xctrl vdd 0 clk en start addr0 addr1 addr2 rdy dout phase rst preset int swap re
 * A 2 ns maximum step carries the run through the second start-up kick of the
 * bias block at about 0.25 us, where 5 and 10 ns steps ended in "timestep too
 * small".
-* Every node gets a 100 Gohm shunt (a simulator option), which keeps floating
-* stack nodes from a NaN. It draws at most 12 pA a node from the rails, about
-* 20 nA over the whole netlist, which the off current includes.
-.option method=gear reltol=1e-4 rshunt=1e11
+* cshunt puts 1 fF from every node to ground, a floor of wire load that
+* draws no current (doc/failures.md, entry 13).
+.option method=gear reltol=1e-4 cshunt=1f
 .tran 1n {t_off + 4.1u} 0 2n
 
 * ------------------------------------------------------------------------------
@@ -70,7 +69,7 @@ run
 * REV and VALID, and the cycle length from PHASE. Each measure starts from a
 * value it cannot return, so a failed one is caught.
 
-let vth = 0.5*v(vdd)[0]
+let vth = 0.5*vecmax(v(vdd))
 let half = v(halfnum)[0]
 set ok = 1
 

@@ -10,6 +10,7 @@ Lofkel wake-up from EN to a settled force current
 .include benches/converter_core.inc
 .include benches/converter_pins.inc
 .include cells/ctrl_cosim.sp
+.include sg13g2_stdcell.spice
 
 * The logic answers 10 ns after a CLK edge, within the longest time step, so
 * that d_cosim never has to cut a step back, which stopped runs with a time
@@ -19,12 +20,10 @@ xctrl vdd 0 clk en start addr0 addr1 addr2 rdy dout phase rst preset int swap re
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + code0 code1 code2 code3 code4 code5 code6 code7 valid ctrl_cosim
 
-* Every node gets a 1 Gohm shunt (a simulator option). Without it the floating
-* internal node of a logic stack, kicked beyond a rail at a PHASE edge, turned
-* into a NaN and stopped the run. The shunt is too strong: the nodes around the
-* summing node draw 0.34 nA each, an offset charge of up to 0.13 step a cycle
-* in the offset bench (doc/failures.md, entry 5).
-.option method=gear reltol=1e-4 rshunt=1e9
+* cshunt puts 1 fF from every node to ground, a floor of wire load that
+* draws no current. trtol stays at the 1 that XSPICE sets for the bridges,
+* because runs with trtol 7 stopped with a NaN (doc/failures.md, entry 13).
+.option method=gear reltol=1e-4 cshunt=1f
 .tran 1n 10u 0 10n
 
 * ------------------------------------------------------------------------------
@@ -39,8 +38,6 @@ xctrl vdd 0 clk en start addr0 addr1 addr2 rdy dout phase rst preset int swap re
 
 .control
 set num_threads=1
-* keep trtol at 7, which XSPICE would lower to 1 for the bridges
-set xtrtol=7
 save v(en) v(xcore.rsa) v(xcore.rsb) v(rdy) v(vdd) v(vbref)
 run
 let vsense = v(xcore.rsa) - v(xcore.rsb)

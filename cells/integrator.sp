@@ -42,10 +42,13 @@ xmnc Y C n3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd
 xmnd n3 D VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends integ_aoi22
 
-* Delay stage, about 2 ns at tt: a long-channel inverter starves 40 fF.
+* Falling-edge delay, about 3 ns at tt: a long PMOS starves 40 fF. Only the
+* falling edges set a non-overlap, so the rising edge passes at gate speed
+* and switches together with the phase it follows, which spares the
+* simulator one burst of time steps per edge.
 .subckt integ_delay VDD VSS A Y
 xmp1 n1 A  VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmn1 n1 A  VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn1 n1 A  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xc1  n1 VSS cap_cmim w=5.2u l=5.2u
 xmp2 Y  n1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmn2 Y  n1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

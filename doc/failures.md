@@ -61,8 +61,8 @@ on it and the internal nodes of the devices around it each draw 0.34 nA,
 and the offset bench read an offset charge of 0.04 to 0.13 step a cycle and
 a residual of 1.9 to 2.2 LSB in the 7 of 16 samples that finished, where a
 run without the shunt read -0.004 step and 0.11 LSB. At cell 0 that is the
-overload of review case C1. The shunt is a failed attempt and must go once
-the stops are cured. The d_cosim
+overload of review case C1. The shunt was a failed attempt and went with
+the cure of entry 13. The d_cosim
 output delay is 10 ns, equal to the longest time step, so that a late answer
 of the logic never makes ngspice cut a step back; with 1 ns, runs with trtol
 restored to 7 stopped at once.
@@ -106,7 +106,8 @@ A full conversion at reltol 1e-4 ran for about an hour on one core. Most
 time points fell at the PHASE edges, where ngspice had lowered its
 truncation-error tolerance (trtol) to 1 because of the XSPICE bridges. The
 decks restore trtol = 7 with `set xtrtol=7`, which cut the time of a 14 us
-run at reltol 1e-3 from 114 s to 42 s.
+run at reltol 1e-3 from 114 s to 42 s. They no longer do, because trtol 7
+drifts the integrator state (entry 13).
 
 ## 11. Clock gate current with EN low
 
@@ -126,3 +127,64 @@ maximum steps of 1 to 2 ns. The flip-flop cells hold series stacks that the
 project cannot restructure. The supply-current rows are open. A run that
 stopped at 7.7 us read 81.3 to 81.5 uA in the select, reset, preset and
 forward steps, which is not a figure of record.
+
+## 13. Whole runs stopped with a NaN, cured by kit buffers
+
+The 1 Gohm node shunt of entry 5 is gone from every deck, because it drew
+about 0.1 of a reference step of charge per cycle out of the summing node.
+Every output of the co-simulated logic that reaches an analog block now
+passes a kit buffer (sg13g2_buf_1) after its bridge, as it will on the
+chip. The decks also put 1 fF from every node to ground (ngspice option
+cshunt), a floor of wire load that draws no current, and leave trtol at the
+1 that XSPICE sets. With these, every whole conversion run here ended: cell
+7 at tt (code 230 against 230.75), cell 0 at tt (25 against 25.39), cell 7
+at ff_hot (230 against 230.77). These runs were made by hand with ngspice on
+the decks that `signoff sim` writes, five to seven at a time on the 8 cores.
+
+Three looser time-step settings were tried for speed and refused. A charge
+tolerance of 1e-13 C (chgtol, default 1e-14) cut the Newton iterations by a
+third and ended at tt and ff_hot, but stopped with a NaN at 91.6 us at
+ss_cold. With 3e-13 the run stopped at 23.6 us at tt, and with 1e-12 at
+3.9 us. trtol 7 drifts the integrator state by 0.026 mV per cycle against a
+run at reltol 3e-5, four times the drift of trtol 1 (0.006 mV per cycle),
+and trtol 7 with chgtol 1e-13 drifts 0.18 mV per cycle, which is 0.5 LSB
+over a conversion. Each drift figure comes from a 25 us window at tt,
+compared decision by decision.
+
+## 14. Simulation time of a conversion
+
+The whole converter holds about 460 MOS devices, and one Newton iteration
+costs about 4 ms, nearly all of it in the device models. A 12 us window at
+tt took 293 s on an idle core. Most time points fall in bursts of about 40
+within a nanosecond of each gate transition of the integrator's clock
+generator and switch drivers. With PHASE held still inside the integrator,
+an 8 us window needed 63 % fewer iterations, and with the comparator idle
+6 % fewer. The delay stages of the clock generator now delay only their
+falling edge, which is the one that sets each non-overlap, so the rising
+edge follows its phase in the same burst. That saved 8 % of the iterations.
+KLU saved 8 % of the time with the same iterations and was not taken,
+because earlier runs with it stopped more often. Device bypass, 4 ns CLK
+edges and 0.2 ns bridge edges changed nothing. A whole conversion took
+80 CPU minutes with five to seven runs sharing the 8 cores.
+
+## 15. Operating point at ss_cold
+
+After the delay change of entry 14, the operating point of the conversion
+deck at ss_cold failed: dynamic gmin stepping, true gmin stepping, source
+stepping and the transient operating point all gave up, with NaN at every
+node. The same netlist had converged before by gmin stepping alone, so the
+solution depended on luck. The supply of every conversion deck now ramps up
+from zero in 100 ns, and the operating point is that of a dead circuit,
+which converges at once.
+
+## 16. Final decision threshold below VCM
+
+In the tt runs of cell 7 the comparator decided "above" for states down
+to about -25 mV from VCM, in both halves, without mismatch. The likely
+cause, not yet checked in a run of its own, is the kickback of the
+StrongARM when it fires: it moves VINT, held only by the OTA, further than
+VCMC with its 0.65 pF. The offset only shifts the state band during the
+conversion, and code plus residue is unaffected, but the final decision
+rounds at -0.25 of a step, so the code error at cell 7 reads -0.75 LSB
+where rounding alone would give +0.25. The limit is 3 LSB, and the
+comparator is not changed yet.
