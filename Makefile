@@ -48,6 +48,22 @@ $(CELLS_SP): $(CELLS_JSON) scripts/ctrl_spice.py
 	$(PYTHON) -B scripts/ctrl_spice.py --json $< --half $(CELLS_HALF) --liberty $(CELLS_LIB) --out $@
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# The Kelvin matrix GDS, drawn from the kit's PCells. It takes seconds, so it
+# is always redrawn.
+
+.PHONY: layout kit-rules
+
+layout:
+	mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/draw_kelvin_matrix.py -rd out=$(BUILD)/layout/kelvin_matrix.gds
+
+# LU.b and the wide-line spacing, measured by the project's own script
+kit-rules: layout
+	$(PYTHON) -B scripts/check_kit_rules.py $(BUILD)/layout/kelvin_matrix.gds
+
+# ------------------------------------------------------------------------------
 # Logic tests
 # ------------------------------------------------------------------------------
 
@@ -81,7 +97,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test-unit:
 	$(PYTHON) -B -m unittest discover -s tests/unit
 
-test: rtl test-unit test-logic
+test: rtl layout kit-rules test-unit test-logic
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \

@@ -41,16 +41,6 @@ CELLS = [
 
 REFERENCE = ("rppd", 2.0, 8, 20000.0)
 
-# ------------------------------------------------------------------------------
-# Estimated wire loads (fF)
-# ------------------------------------------------------------------------------
-
-WIRES = {
-    "FA": 30, "FB": 30, "ft": 30,
-    "ST": 25, "SB": 25,
-    "RSA": 15, "RSB": 15, "RSM": 15,
-}
-
 # The balancing capacitor adds to FA what the eight force switches add to
 # FB (junctions and overlap of 16 devices of 6 um), estimated.
 FA_BALANCE_FF = 100
@@ -200,11 +190,8 @@ def main():
         "* Balancing capacitor on FA, an estimate of the force switch load on FB",
         f"xcfa FA VSS cap_cmim w={(FA_BALANCE_FF / 1.5) ** 0.5:.3g}u l={(FA_BALANCE_FF / 1.5) ** 0.5:.3g}u",
         "",
-        "* Estimated wire capacitance of the long lines",
+        ".ends kelvin_matrix",
     ]
-    for net, femto in WIRES.items():
-        out.append(f"cw{net.lower():<4} {net:<4} VSS {femto}f")
-    out += ["", ".ends kelvin_matrix"]
     sys.stdout.write("\n".join(out) + "\n")
 
 
