@@ -7,26 +7,12 @@
 * and ideal. Every measure starts from a value it cannot return, so a
 * failed one is caught.
 
+.include benches/step_times.inc
+.include benches/half_counts.inc
+
 .control
 
-* Step times
-if $?conv = 0
-  set conv = 1
-end
 let cell = v(cellnum)[0]
-let half = v(halfnum)[0]
-let vth = 0.5*vecmax(v(vdd))
-set ok = 1
-let t_rev = -1
-let t_valid = -1
-meas tran t_rev when v(rev)=vth rise=$conv
-meas tran t_valid when v(valid)=vth rise=$conv
-if t_rev < 0 or t_valid < t_rev
-  set ok = 0
-  echo "measurement failed: no reversal or no VALID"
-  let t_rev = 100n
-  let t_valid = 200n
-end
 
 * Windows from the fifth cycle of each half to its last
 let t_f1 = t_rev - (half - 4)*500n
@@ -53,40 +39,31 @@ while bit < 8
 end
 
 * True ratio
-* Each resistor's resistance is its own voltage over its own current, the
-* current taken from the kit model of its first unit, averaged in each half.
+* The two resistors are in series, so their ratio is that of their own
+* voltages, read at their contacts and averaged over each half. What leaks
+* into FT between them is not counted: about 5 nA at ff_hot (0.05 % of the
+* force current) in an operating point of the matrix alone with cell 7
+* selected. Their currents are not read, because the devices of the
+* extracted matrix carry no names of the schematic.
 set cn = "$&cell"
-let iref = @n.xcore.xkm.xrref_u1.nr1[v]/@n.xcore.xkm.xrref_u1.nr1[r_dc]
 let vrefr = v(xcore.fa) - v(xcore.xkm.ft)
 let vcellr = v(xcore.xkm.c{$cn}t) - v(xcore.xkm.c{$cn}b)
-let icell = @n.xcore.xkm.xr{$cn}_u1.nr1[v]/@n.xcore.xkm.xr{$cn}_u1.nr1[r_dc]
 let m_vref_f = 0
-let m_iref_f = 0
 let m_vcell_f = 0
-let m_icell_f = 0
 let m_vref_s = 0
-let m_iref_s = 0
 let m_vcell_s = 0
-let m_icell_s = 0
 meas tran m_vref_f avg vrefr from=$&t_f1 to=$&t_f2
-meas tran m_iref_f avg iref from=$&t_f1 to=$&t_f2
 meas tran m_vcell_f avg vcellr from=$&t_f1 to=$&t_f2
-meas tran m_icell_f avg icell from=$&t_f1 to=$&t_f2
 meas tran m_vref_s avg vrefr from=$&t_s1 to=$&t_s2
-meas tran m_iref_s avg iref from=$&t_s1 to=$&t_s2
 meas tran m_vcell_s avg vcellr from=$&t_s1 to=$&t_s2
-meas tran m_icell_s avg icell from=$&t_s1 to=$&t_s2
-if m_iref_f = 0 or m_icell_f = 0 or m_iref_s = 0 or m_icell_s = 0
+if m_vref_f = 0 or m_vref_s = 0 or m_vcell_f = 0 or m_vcell_s = 0
   set ok = 0
-  echo "measurement failed: resistor currents"
-  let m_iref_f = 1
-  let m_icell_f = 1
-  let m_iref_s = 1
-  let m_icell_s = 1
+  echo "measurement failed: resistor voltages"
+  let m_vref_f = 1
+  let m_vref_s = 1
 end
-let rcell = 0.5*abs(m_vcell_f/m_icell_f + m_vcell_s/m_icell_s)
-let rref = 0.5*abs(m_vref_f/m_iref_f + m_vref_s/m_iref_s)
-let ideal = 256*rcell/rref
+let ratio = 0.5*(m_vcell_f/m_vref_f + m_vcell_s/m_vref_s)
+let ideal = 256*ratio
 
 * Sensed reference in the second half, where CA carries it
 let vsense = v(xcore.rsa) - v(xcore.rsb)
@@ -115,18 +92,6 @@ if dout_level > vth
   let dout_final = 1
 end
 
-* Reference steps applied in each half
-* B changes only in the middle of phase 1, so the time it spends high over
-* whole cycles, over the cycle length, is the count.
-let bnorm = v(b) gt vth
-let count_forward = -1
-let count_second = -1
-let t_fstart = t_rev - (half + 0.5)*500n
-meas tran count_forward integ bnorm from=$&t_fstart to=$&t_rev
-meas tran count_second integ bnorm from=$&t_rev to=$&t_valid
-let count_forward = floor(count_forward/500n + 0.5)
-let count_second = floor(count_second/500n + 0.5)
-
 * CI over CA from the drawn sizes, at the corner's capacitance per area
 let carea = v(careanum)[0]
 let ci_over_ca = (8.16*8.16*carea + 4*8.16*40e-18)/(5.77*5.77*carea + 4*5.77*40e-18)
@@ -148,8 +113,7 @@ echo "vint_half $&vint_half" >> $result
 echo "vcm_half $&vcm_half" >> $result
 echo "vref $&vref" >> $result
 echo "ci_over_ca $&ci_over_ca" >> $result
-echo "rcell $&rcell" >> $result
-echo "rref $&rref" >> $result
+echo "ratio $&ratio" >> $result
 echo "count_forward $&count_forward" >> $result
 echo "count_second $&count_second" >> $result
 if $ok = 0

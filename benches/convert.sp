@@ -34,15 +34,14 @@ set num_threads=1
 save v(phase) v(xcore.fire) v(vdd) v(cellnum) v(halfnum) v(careanum) v(rev) v(valid) v(b) v(xcore.vint) v(xcore.vcm) v(dout)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(xcore.fa) v(xcore.xkm.ft) v(xcore.rsa) v(xcore.rsb)
-+ @n.xcore.xkm.xrref_u1.nr1[v] @n.xcore.xkm.xrref_u1.nr1[r_dc]
-+ v(xcore.xkm.c0t) v(xcore.xkm.c0b) @n.xcore.xkm.xr0_u1.nr1[v] @n.xcore.xkm.xr0_u1.nr1[r_dc]
-+ v(xcore.xkm.c1t) v(xcore.xkm.c1b) @n.xcore.xkm.xr1_u1.nr1[v] @n.xcore.xkm.xr1_u1.nr1[r_dc]
-+ v(xcore.xkm.c2t) v(xcore.xkm.c2b) @n.xcore.xkm.xr2_u1.nr1[v] @n.xcore.xkm.xr2_u1.nr1[r_dc]
-+ v(xcore.xkm.c3t) v(xcore.xkm.c3b) @n.xcore.xkm.xr3_u1.nr1[v] @n.xcore.xkm.xr3_u1.nr1[r_dc]
-+ v(xcore.xkm.c4t) v(xcore.xkm.c4b) @n.xcore.xkm.xr4_u1.nr1[v] @n.xcore.xkm.xr4_u1.nr1[r_dc]
-+ v(xcore.xkm.c5t) v(xcore.xkm.c5b) @n.xcore.xkm.xr5_u1.nr1[v] @n.xcore.xkm.xr5_u1.nr1[r_dc]
-+ v(xcore.xkm.c6t) v(xcore.xkm.c6b) @n.xcore.xkm.xr6_u1.nr1[v] @n.xcore.xkm.xr6_u1.nr1[r_dc]
-+ v(xcore.xkm.c7t) v(xcore.xkm.c7b) @n.xcore.xkm.xr7_u1.nr1[v] @n.xcore.xkm.xr7_u1.nr1[r_dc]
++ v(xcore.xkm.c0t) v(xcore.xkm.c0b)
++ v(xcore.xkm.c1t) v(xcore.xkm.c1b)
++ v(xcore.xkm.c2t) v(xcore.xkm.c2b)
++ v(xcore.xkm.c3t) v(xcore.xkm.c3b)
++ v(xcore.xkm.c4t) v(xcore.xkm.c4b)
++ v(xcore.xkm.c5t) v(xcore.xkm.c5b)
++ v(xcore.xkm.c6t) v(xcore.xkm.c6b)
++ v(xcore.xkm.c7t) v(xcore.xkm.c7b)
 run
 write conversion.raw v(phase) v(rev) v(b) v(dout) v(xcore.vint) v(xcore.vcm) v(xcore.fire)
 set result = conversion.txt
@@ -58,6 +57,8 @@ if $ok = 1
   echo "code = $code"
   echo "ideal_code = $ideal"
   echo "error_lsb = $&error"
+  echo "ones_forward = $&count_forward"
+  echo "ones_second = $&count_second"
   echo "swing_max_mv = $&swing_max_mv"
   echo "swing_min_mv = $&swing_min_mv"
 end

@@ -25,7 +25,7 @@ RBREF   VBS    VBREF  1k
 CBREF   VBREF  0      1p
 
 * bias cell, its OTA output loaded by a PMOS diode as in the OTA
-XBIAS   VDD    0      EN     IBOTA  IB     RDY    bias
+XBIAS   VDD    0      EN     IBOTA  IB     bias
 XOTAD   IBOTA  IBOTA  VDD    VDD    sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ------------------------------------------------------------------------------
@@ -35,7 +35,7 @@ XOTAD   IBOTA  IBOTA  VDD    VDD    sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36
 VINJ    SETS   SETF   dc 0 ac 0
 IINJ    0      SETF   dc 0 ac 0
 
-XDUT    VDD    0      EN     VBREF  IB     REV    FAI    FBI    SETF   SETS   isrc
+XDUT    VDD    0      EN     VBREF  IB     REV    FAI    FBI    SETF   SETS   RDY    isrc
 
 * force current probes
 VIFA    FAI    FA     0

@@ -1,13 +1,12 @@
 Lofkel leakage of the held cells into the force and sense lines
 * ==============================================================================
-* leak.sp                   Held-cell leakage into FA, FB, ST and SB
+* leak.sp                   Held-cell leakage into FT, FB, ST and SB
 * ==============================================================================
 
 .include cells/kelvin_matrix.sp
 
 * Every cell is held at VMID (no SEL high), so all 16 force switches, all 16
-* sense switches and the eight hold switches see conversion levels. FT is
-* reached through Rref, which carries only the leakage.
+* sense switches and the eight hold switches see conversion levels.
 
 xkm vdd 0 en fa fb rsa rsb rsm st sb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + kelvin_matrix
@@ -35,17 +34,30 @@ rsel5 sel_s sel5 1k
 rsel6 sel_s sel6 1k
 rsel7 sel_s sel7 1k
 
-* Chain levels with cell 7 selected: VBREF/Rset times the resistance below each
-* node, above VRET = 1.25 VBREF. The reverse run exchanges the two ends.
+* ------------------------------------------------------------------------------
+* Line levels
+* ------------------------------------------------------------------------------
+* The levels of a conversion of cell 7: VBREF/Rset times the resistance
+* between each line and VRET = 1.125 VBREF, with 0.075 Rset for a force
+* switch. FT is internal and reached only through Rref, which carries
+* nothing but leakage here, so FA is held at the level FT has in operation.
+* No held cell touches FA, so FA's own level does not bear on the figure.
+* The reverse run turns the chain round.
+
 .param rev=0
-.param vret={1.25*vbref}
-.param vlow={vret + vbref*0.075}
-.param vcellt={vret + vbref*(0.075 + 0.9)}
-.param vtop={vret + vbref*(0.075 + 0.9 + 1)}
-.param vfa={rev ? vlow : vtop}
-.param vfb={rev ? vtop : vlow}
-.param vst={rev ? vlow + vbref*0.075 : vcellt}
-.param vsb={rev ? vcellt : vlow + vbref*0.075}
+.param vret={1.125*vbref}
+.param vbot={vret + 0.075*vbref}
+.param vfwd_sb={vbot + 0.075*vbref}
+.param vfwd_st={vfwd_sb + 0.9*vbref}
+.param vfwd_ft={vfwd_st + 0.075*vbref}
+.param vrev_ft={vbot + vbref}
+.param vrev_st={vrev_ft + 0.075*vbref}
+.param vrev_sb={vrev_st + 0.9*vbref}
+.param vrev_fb={vrev_sb + 0.075*vbref}
+.param vfa={rev ? vrev_ft : vfwd_ft}
+.param vfb={rev ? vrev_fb : vbot}
+.param vst={rev ? vrev_st : vfwd_st}
+.param vsb={rev ? vrev_sb : vfwd_sb}
 
 * Held lines, each through a 100 ohm sense resistor of its own
 vfa fa_s 0 {vfa}
@@ -64,7 +76,9 @@ rsb sb_s sb 100
 * Measurement
 * ------------------------------------------------------------------------------
 * Currents are read from the holding sources in the last microsecond, after
-* VMID and the held nodes have settled.
+* VMID and the held nodes have settled. The FA source carries what the held
+* cells leak into FT, and also the gate current of the Rref sense switches,
+* which are on; the figure is therefore a little above the held cells' own.
 
 .control
 set num_threads=1

@@ -35,8 +35,7 @@ set num_threads=1
 save v(vdd) v(cellnum) v(halfnum) v(careanum) v(rev) v(valid) v(b) v(xcore.vint) v(xcore.vcm) v(dout)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(xcore.fa) v(xcore.xkm.ft) v(xcore.rsa) v(xcore.rsb)
-+ @n.xcore.xkm.xrref_u1.nr1[v] @n.xcore.xkm.xrref_u1.nr1[r_dc]
-+ v(xcore.xkm.c0t) v(xcore.xkm.c0b) @n.xcore.xkm.xr0_u1.nr1[v] @n.xcore.xkm.xr0_u1.nr1[r_dc]
++ v(xcore.xkm.c0t) v(xcore.xkm.c0b)
 run
 set result = conversion.txt
 .endc

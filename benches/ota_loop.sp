@@ -31,7 +31,7 @@ ren    en_s   en     1k
 
 * Bias block. For a bench-only bias, replace xbias and xisrcin by
 * "ibota ib 0 2u" (a 2 uA sink from the OTA's IB pin).
-xbias  vdd 0 en ib ibisrc rdy bias
+xbias  vdd 0 en ib ibisrc bias
 * stand-in for the force source's input diode on IBISRC
 xisrcin ibisrc ibisrc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

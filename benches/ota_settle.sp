@@ -44,7 +44,7 @@ ren    en_s   en     1k
 * Bench sink at the bias block's ss_cold output (1.26 uA at its operating
 * point). To run with the bias block, replace ibias by the two lines below.
 ibias  ib     0      1.26u
-* xbias  vdd 0 en ib ibisrc rdy bias
+* xbias  vdd 0 en ib ibisrc bias
 * xisrcin ibisrc ibisrc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ------------------------------------------------------------------------------

@@ -57,6 +57,7 @@ ra2    addr2_s addr2 1k
 * because runs with trtol 7 stopped with a NaN (doc/failures.md, entry 13).
 .option method=gear reltol=1e-4 cshunt=1f
 .tran 1n 20u 0 10n
+.csparam t_back_level={t_back}
 
 * ------------------------------------------------------------------------------
 * Measurement
@@ -68,11 +69,14 @@ ra2    addr2_s addr2 1k
 * from the ramp's end. The settled voltage must also lie within 2 % of
 * VBREF, because Rref and Rset are alike, so that a start-up stuck at a
 * wrong current fails. Before START the logic must neither raise VALID nor
-* run a cycle, and after it a conversion must begin.
+* run a cycle, and after it a conversion must begin. RDY is printed beside
+* the moment the sensed voltage last rises through half its final value,
+* both from the start of each ramp, so that a ready flag ahead of the
+* current shows.
 
 .control
 set num_threads=1
-save v(xcore.rsa) v(xcore.rsb) v(valid) v(phase) v(vdd) v(vbref)
+save v(xcore.rsa) v(xcore.rsb) v(valid) v(phase) v(vdd) v(vbref) v(rdy)
 run
 let vsense = v(xcore.rsa) - v(xcore.rsb)
 
@@ -117,6 +121,18 @@ let t_from2 = t_from2 + 2n
 let emax2 = 1
 meas tran emax2 max error2 from=$&t_from2 to=17u
 
+* RDY against the force current, from the start of each ramp
+let v_half1 = 0.5*final1
+let v_half2 = 0.5*final2
+let t_half1 = -1
+let t_half2 = -1
+let t_rdy1 = -1
+let t_rdy2 = -1
+meas tran t_half1 when vsense=v_half1 rise=last from=0 to=10u
+meas tran t_half2 when vsense=v_half2 rise=last from=12u to=17u
+meas tran t_rdy1 when v(rdy)=0.6 rise=1 from=0 to=10u
+meas tran t_rdy2 when v(rdy)=0.6 rise=1 from=12u to=17u
+
 * logic
 let valid_max = -1
 let phase_max = -1
@@ -129,6 +145,7 @@ let ok = (t_up1 gt 0) and (t_up2 gt 12u) and (vref_dc gt 0.1)
 let ok = ok and (t_last1 gt 0) and (t_last2 gt 12u) and (emax1 lt 0.005) and (emax2 lt 0.005)
 let ok = ok and (abs(final1/vref_dc - 1) lt 0.02) and (abs(final2/vref_dc - 1) lt 0.02)
 let ok = ok and (vdd_settle gt 0) and (valid_max ge 0) and (phase_max ge 0)
+let ok = ok and (t_half1 gt 0) and (t_half2 gt 12u) and (t_rdy1 gt 0) and (t_rdy2 gt 12u)
 if ok
   let t_slow_us = 0
   if t_last1 gt t_up1
@@ -151,7 +168,15 @@ if ok
     let missed = 1
   end
   let vsense_mv = 1000*final1
+  let rdy_slow_us = 1e6*t_rdy1
+  let half_slow_us = 1e6*t_half1
+  let rdy_fast_us = 1e6*(t_rdy2 - t_back_level)
+  let half_fast_us = 1e6*(t_half2 - t_back_level)
   echo "t_us = $&t_us"
+  echo "rdy_slow_us = $&rdy_slow_us"
+  echo "half_slow_us = $&half_slow_us"
+  echo "rdy_fast_us = $&rdy_fast_us"
+  echo "half_fast_us = $&half_fast_us"
   echo "t_slow_us = $&t_slow_us"
   echo "t_fast_us = $&t_fast_us"
   echo "settle_vdd_v = $&vdd_settle"

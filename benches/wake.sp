@@ -34,7 +34,10 @@ xctrl vdd 0 clk en start addr0 addr1 addr2 rdy dout phase rst preset int swap re
 * from EN to the last moment it lies outside 0.5 % of that value. The band
 * must hold from then on, and the final value must lie within 2 % of VBREF,
 * because Rref and Rset are alike, so that a source stuck at a wrong current
-* fails.
+* fails. RDY (rdy_us) is printed beside the moment the sensed voltage last
+* rises through half its final value (half_us), so that a ready flag ahead
+* of the current shows. The last crossing is taken, because the sense
+* switches closing at EN give a spike of about 2 ns.
 
 .control
 set num_threads=1
@@ -55,15 +58,21 @@ let emax = 1
 meas tran emax max error from=$&t_from to=10u
 let t_rdy = -1
 meas tran t_rdy when v(rdy)=0.6 rise=1
+let v_half = 0.5*final
+let t_half = -1
+meas tran t_half when vsense=v_half rise=last
 
 let ok = (final gt 0.1) and (vref_dc gt 0.1) and (abs(final/vref_dc - 1) lt 0.02)
 let ok = ok and (t_en gt 0) and (t_last gt t_en) and (emax lt 0.005) and (t_rdy gt t_en)
+let ok = ok and (t_half gt t_en)
 if ok
   let t_us = 1e6*(t_last - t_en)
   let rdy_us = 1e6*(t_rdy - t_en)
+  let half_us = 1e6*(t_half - t_en)
   let vsense_mv = 1000*final
   echo "t_us = $&t_us"
   echo "rdy_us = $&rdy_us"
+  echo "half_us = $&half_us"
   echo "vsense_mv = $&vsense_mv"
 else
   echo "wake measure failed"

@@ -2,7 +2,7 @@
 * bias.sp                   Self-biased current reference with start-up
 * ==============================================================================
 
-.subckt bias VDD VSS EN IBOTA IBISRC RDY
+.subckt bias VDD VSS EN IBOTA IBISRC
 
 * EN buffer
 xmpe0  enb  EN   VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -23,10 +23,12 @@ xrs   nsrc VSS VSS rppd w=0.5u l=230u b=0
 xmpd   pgate EN   VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmnd   ngate enb  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* Ready detector
+* Start-up detector
 * A PMOS copy of twice the core current fights a copy of half of it and a
 * weak EN-gated sink, so sense rises only once the loop carries current, at
-* every corner, and never glitches at EN.
+* every corner, and never glitches at EN. The kick below pulls pgate too,
+* so sense is no ready flag for the logic: that comes from the force
+* source.
 xmpdet sense pgate VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xmnhalf sense ngate VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmndet sense EN   VSS VSS sg13_lv_nmos w=0.15u l=80u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -45,12 +47,6 @@ xmkn1  kickb kick  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 xmkp2  kickb2 kickb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmkn2  kickb2 kickb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmst   pgate kickb2 VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* Ready output
-xmpr1  rdyb  sense VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmnr1  rdyb  sense VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpr2  RDY   rdyb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmnr2  RDY   rdyb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Output sinks
 * Copies of mn1: two for the OTA (2 uA), one for the force source (1 uA)

@@ -2,7 +2,7 @@
 * isrc.sp                   Force-current source with H-bridge
 * ==============================================================================
 
-.subckt isrc VDD VSS EN VBREF IB REV FA FB SETF SETS
+.subckt isrc VDD VSS EN VBREF IB REV FA FB SETF SETS RDY
 
 * ------------------------------------------------------------------------------
 * Input buffers
@@ -98,7 +98,10 @@ XMSB     FB     GBP    MOUT   MOUT   sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=
 XMRA     FA     GAN    VRET   VSS    sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                $ about 1.2 kohm, minimum L leaks least
 XMRB     FB     GBN    VRET   VSS    sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                $ matched to MRA
 
-* Rret, ten units, so VRET = 1.25*VBREF
+* Rret, nine units, so VRET = 1.125*VBREF
+* 0.214 V at ff_hot keeps the low lines 0.2 V above VSS, and at ss_cold the
+* mirror output sits 26 mV lower than with ten units, which the reverse
+* FB switch needs.
 XTAPR    RSUBR  VSS    ptap1 R=20
 XRRD1    RSUBR  RSUBR  RSUBR  rppd w=2u l=19.02u b=0
 XRR1     VRET   RR1    RSUBR  rppd w=2u l=19.02u b=0
@@ -109,8 +112,7 @@ XRR5     RR4    RR5    RSUBR  rppd w=2u l=19.02u b=0
 XRR6     RR5    RR6    RSUBR  rppd w=2u l=19.02u b=0
 XRR7     RR6    RR7    RSUBR  rppd w=2u l=19.02u b=0
 XRR8     RR7    RR8    RSUBR  rppd w=2u l=19.02u b=0
-XRR9     RR8    RR9    RSUBR  rppd w=2u l=19.02u b=0
-XRR10    RR9    VSS    RSUBR  rppd w=2u l=19.02u b=0
+XRR9     RR8    VSS    RSUBR  rppd w=2u l=19.02u b=0
 XRRD2    RSUBR  RSUBR  RSUBR  rppd w=2u l=19.02u b=0
 XCRET    VRET   VSS    cap_cmim w=36.5u l=36.5u                                                                        $ 2 pF
 
@@ -124,6 +126,22 @@ XMSP     SU     IB     VDD    VDD    sg13_lv_pmos w=0.15u l=3u ng=1 as=0.051p ad
 XMSN     SU     NR     VSS    VSS    sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                 $ replica current copy
 XMK      PG     SU     KS     VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u              $ minimum L leaks least into PG
 XMKL     KS     NB     VSS    VSS    sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                  $ kick of about ten NB currents
+
+* ------------------------------------------------------------------------------
+* Ready
+* ------------------------------------------------------------------------------
+* RDY rises once the replica current, a copy of the force current, outgrows a
+* fixed share of IB, which is at about half the force current at tt. DET is
+* held at VDD while EN is low, so a source that never starts leaves RDY low.
+XMRDN    DET    NR     VSS    VSS    sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                   $ twice the replica diode
+XMRDP    DET    IB     VDD    VDD    sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u               $ 0.3 IB
+XMRDE    DET    ENP    VDD    VDD    sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u              $ minimum
+XMRI1N   RD1    DET    VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u              $ minimum
+XMRI1P   RD1    DET    VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ twice N
+XMRI2N   RD2    RD1    VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u              $ minimum
+XMRI2P   RD2    RD1    VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ twice N
+XMRI3N   RDY    RD2    VSS    VSS    sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u              $ minimum
+XMRI3P   RDY    RD2    VDD    VDD    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ twice N
 
 * ------------------------------------------------------------------------------
 * Power-down

@@ -7,11 +7,12 @@
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 RDY DOUT
 
 * Bias
-xbias  VDD VSS EN ibota ibisrc RDY bias
+xbias  VDD VSS EN ibota ibisrc bias
 
 * Force source
 * SETF and SETS meet here, so the op-amp senses Rset at its own terminal.
-xisrc  VDD VSS EN VBREF ibisrc REV fa fb setf setf isrc
+* RDY comes from its replica current, so it rises only once current flows.
+xisrc  VDD VSS EN VBREF ibisrc REV fa fb setf setf RDY isrc
 
 * Reference and cells
 xkm    VDD VSS EN fa fb rsa rsb rsm st sb SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7

@@ -29,7 +29,7 @@ import os
 import sys
 
 REQUIRED = ("half", "code", "dout_final", "vint_final", "vcm_final", "vref",
-            "ci_over_ca", "rcell", "rref")
+            "ci_over_ca", "ratio")
 
 
 class MeasurementError(Exception):
@@ -61,8 +61,8 @@ def read_values(path):
     missing = [name for name in REQUIRED if name not in values]
     if missing:
         raise MeasurementError(f"{path}: no {', '.join(missing)}")
-    if values["vref"] <= 0 or values["ci_over_ca"] <= 0 or values["rref"] <= 0:
-        raise MeasurementError(f"{path}: vref, ci_over_ca and rref must be positive")
+    if values["vref"] <= 0 or values["ci_over_ca"] <= 0 or values["ratio"] <= 0:
+        raise MeasurementError(f"{path}: vref, ci_over_ca and ratio must be positive")
     if values["half"] < 1 or values["half"] != int(values["half"]):
         raise MeasurementError(f"{path}: half must be a whole number of cycles")
     if values["dout_final"] not in (0.0, 1.0):
@@ -96,7 +96,7 @@ def scaled(values):
 
 
 def ideal(values):
-    return 256.0 * values["rcell"] / values["rref"]
+    return 256.0 * values["ratio"]
 
 
 def offset_share(values):

@@ -41,7 +41,7 @@ def convert(ratio, half, offset=0.0, vref=0.2, ci_over_ca=2.0, vcm=0.35):
     return {
         "half": half, "code": code, "dout_final": dout_final,
         "vint_final": vcm + state, "vcm_final": vcm, "vref": vref,
-        "ci_over_ca": ci_over_ca, "rcell": ratio * 20e3, "rref": 20e3,
+        "ci_over_ca": ci_over_ca, "ratio": ratio,
         "count_forward": counts[0], "count_second": counts[1],
         "vint_half": vcm + state_half, "vcm_half": vcm,
     }
@@ -62,7 +62,7 @@ class KnownAnswers(unittest.TestCase):
         # the residue is half a step of 100 mV
         values = {"half": 128, "code": 100, "dout_final": 1, "vint_final": 0.30,
                   "vcm_final": 0.35, "vref": 0.2, "ci_over_ca": 2.0,
-                  "rcell": 1, "rref": 1}
+                  "ratio": 1}
         self.assertAlmostEqual(code_residue.residue(values), 0.5)
         self.assertAlmostEqual(code_residue.count(values), 100)
         self.assertAlmostEqual(code_residue.scaled(values), 101.0)
@@ -70,9 +70,13 @@ class KnownAnswers(unittest.TestCase):
     def test_final_decision_removed(self):
         values = {"half": 32, "code": 10, "dout_final": 0, "vint_final": 0.35,
                   "vcm_final": 0.35, "vref": 0.2, "ci_over_ca": 2.0,
-                  "rcell": 1, "rref": 1}
+                  "ratio": 1}
         self.assertAlmostEqual(code_residue.count(values), 9)
         self.assertAlmostEqual(code_residue.scaled(values), 4 * 9.5)
+
+    def test_ideal_code_from_ratio(self):
+        values = convert(0.9, 32)
+        self.assertAlmostEqual(code_residue.ideal(values), 230.4)
 
     def test_ideal_conversions(self):
         for ratio in (0.1, 0.37, 0.5, 0.9, 0.98):
