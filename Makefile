@@ -13,7 +13,7 @@ CELLS_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_t
 
 CTRL_RTL     := rtl/lofkel_ctrl.sv
 COSIM_RTL    := $(CTRL_RTL) rtl/lofkel_ctrl_cosim.sv
-COSIM_HALVES := 128 32 4
+COSIM_HALVES := 128 32 16 4
 CELLS_HALF   := 4
 
 COSIM_VVP  := $(foreach half,$(COSIM_HALVES),$(RTL_BUILD)/ctrl_h$(half).vvp)
@@ -28,9 +28,10 @@ all: rtl
 # ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
-# The d_cosim decks load ctrl_h128.vvp for full conversions and ctrl_h32.vvp
-# for the short ones. The iq bench simulates the kit cells of a HALF = 4 build,
-# with wire loads from the default wire-load model of the typical Liberty.
+# The d_cosim decks load ctrl_h128.vvp for full conversions, ctrl_h16.vvp for
+# the offset and supply benches and ctrl_h32.vvp for the settling bench. The
+# iq bench simulates the kit cells of a HALF = 4 build, with wire loads from
+# the default wire-load model of the typical Liberty.
 
 rtl: $(COSIM_VVP) $(CELLS_SP)
 
@@ -87,20 +88,45 @@ waveforms:
 	$(PYTHON) -B scripts/plot_conversion.py $(wildcard $(CONVERT_RUN)/tt_cell_7*/conversion.raw) doc/conversion.png
 
 # ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+# The short benches at the crossings of benches/crossings.toml, outside CI,
+# into doc/crossings.md. With two runs at a time it takes about half an hour.
+
+.PHONY: crossings
+
+crossings: rtl layout
+	$(PYTHON) -B scripts/run_crossings.py --config benches/crossings.toml
+
+# ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 # The unit and logic tests, then signoff run on every configuration in
 # signoff/, and the open items last. signoff's own verdict sets the status.
+# The converter's configuration prints as it runs, and the others run beside
+# it into logs that are printed at the end, so that they do not wait for it.
+# The converter runs ten simulations at a time, so that all ten whole
+# conversions start at once and none waits for a second round on 8 cores.
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_CONFIG  := signoff/lofkel.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 
 test-unit:
 	$(PYTHON) -B -m unittest discover -s tests/unit
 
 test: rtl layout kit-rules test-unit test-logic
-	@status=0; \
-	for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@mkdir -p $(BUILD)/logs; \
+	status=0; \
+	pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+	  signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	signoff run -j 10 $(MAIN_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do \
+	  cat $(BUILD)/logs/$$(basename $$config .toml).log; \
 	done; \
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \

@@ -23,8 +23,10 @@ xctrl vdd 0 clk en start addr0 addr1 addr2 rdy dout phase rst preset int swap re
 
 * cshunt puts 1 fF from every node to ground, a floor of wire load that
 * draws no current. trtol stays at the 1 that XSPICE sets for the bridges,
-* because runs with trtol 7 stopped with a NaN (doc/failures.md, entry 13).
-.option method=gear reltol=1e-4 cshunt=1f
+* because trtol 2 stopped a run of this deck with a NaN and trtol 7 stopped
+* runs (doc/failures.md, entries 13 and 17). KLU takes about 15 % off the
+* time of an iteration.
+.option method=gear reltol=1e-4 cshunt=1f klu
 
 * VALID rises at about 134.5 us at typical, 1 us before the end.
 .tran 1n {3.5u + (2*half + 8)*500n} 0 10n

@@ -31,13 +31,14 @@ xctrl vdd 0 clk en start addr0 addr1 addr2 rdy dout phase rst preset int swap re
 .csparam t_en_level={t_en}
 .csparam t_off_level={t_off}
 
-* A 2 ns maximum step carries the run through the second start-up kick of the
-* bias block at about 0.25 us, where 5 and 10 ns steps ended in "timestep too
-* small".
+* The start-up kick of the bias block at about 0.25 us needed a 2 ns maximum
+* step here until the slow input of its NOR was moved next to the output
+* (doc/failures.md, entry 17). It now passes with 10 ns.
 * cshunt puts 1 fF from every node to ground, a floor of wire load that
-* draws no current (doc/failures.md, entry 13).
-.option method=gear reltol=1e-4 cshunt=1f
-.tran 1n {t_off + 4.1u} 0 2n
+* draws no current (doc/failures.md, entry 13). KLU takes about 15 % off the
+* time of an iteration.
+.option method=gear reltol=1e-4 cshunt=1f klu
+.tran 1n {t_off + 4.1u} 0 10n
 
 * ------------------------------------------------------------------------------
 * Run

@@ -1,10 +1,10 @@
 Lofkel residual offset of a short conversion of cell 0
 * ==============================================================================
-* offset.sp                 Cell 0 with mismatch, 32 + 32 cycles
+* offset.sp                 Cell 0 with mismatch, 16 + 16 cycles
 * ==============================================================================
 
 .param cell=0
-.param half=32
+.param half=16
 
 .param start_level=1
 
@@ -16,15 +16,18 @@ Lofkel residual offset of a short conversion of cell 0
 * The logic answers 10 ns after a CLK edge, within the longest time step, so
 * that d_cosim never has to cut a step back, which stopped runs with a time
 * step too small.
-.model ctrl_vvp d_cosim delay=10n simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_h32.vvp"]
+.model ctrl_vvp d_cosim delay=10n simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_h16.vvp"]
 xctrl vdd 0 clk en start addr0 addr1 addr2 rdy dout phase rst preset int swap rev b
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + code0 code1 code2 code3 code4 code5 code6 code7 valid ctrl_cosim
 
 * cshunt puts 1 fF from every node to ground, a floor of wire load that
+* cshunt puts 1 fF from every node to ground, a floor of wire load that
 * draws no current. trtol stays at the 1 that XSPICE sets for the bridges,
-* because runs with trtol 7 stopped with a NaN (doc/failures.md, entry 13).
-.option method=gear reltol=1e-4 cshunt=1f
+* because trtol 2 stopped a run of this deck with a NaN and trtol 7 stopped
+* runs (doc/failures.md, entries 13 and 17). KLU takes about 15 % off the
+* time of an iteration.
+.option method=gear reltol=1e-4 cshunt=1f klu
 .tran 1n {3.5u + (2*half + 8)*500n} 0 10n
 
 * scripts/code_residue.py turns the result file into code plus residue at

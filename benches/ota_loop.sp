@@ -84,6 +84,81 @@ iinj   0      vint   dc 0 ac 0
 ldc    vint   vdcm   1e9
 vdcofs vdcm   vx     {vofs}
 
+* ------------------------------------------------------------------------------
+* Operating point from a settled transient
+* ------------------------------------------------------------------------------
+* Newton, gmin and source stepping find no operating point at fs, 1.32 V and
+* -40 C, nor for some configurations at ss_cold, and the bias block and the
+* comparator latch each have more than one. Each configuration therefore
+* settles in a transient first, and its final voltage on every node seeds
+* the operating point through .nodeset, so that Newton starts at the
+* solution. A seed on fewer nodes still failed at ss_cold. nsnodes in the
+* control section lists the same nodes in the same order, and a node that a
+* cell no longer has stops the run. The node between Cc and Rz is left
+* unseeded, so that an OTA without Rz runs too.
+.param ns1=0 ns2=0 ns3=0 ns4=0 ns5=0 ns6=0 ns7=0 ns8=0
+.param ns9=0 ns10=0 ns11=0 ns12=0 ns13=0 ns14=0 ns15=0 ns16=0
+.param ns17=0 ns18=0 ns19=0 ns20=0 ns21=0 ns22=0 ns23=0 ns24=0
+.param ns25=0 ns26=0 ns27=0 ns28=0 ns29=0 ns30=0 ns31=0 ns32=0
+.param ns33=0 ns34=0 ns35=0 ns36=0 ns37=0 ns38=0 ns39=0 ns40=0
+.param ns41=0 ns42=0 ns43=0 ns44=0 ns45=0 ns46=0 ns47=0 ns48=0
+.param ns49=0 ns50=0 ns51=0 ns52=0 ns53=0 ns54=0 ns55=0 ns56=0
+.param ns57=0 ns58=0 ns59=0 ns60=0 ns61=0 ns62=0 ns63=0 ns64=0
+.param ns65=0 ns66=0 ns67=0 ns68=0 ns69=0 ns70=0 ns71=0 ns72=0
+.param ns73=0 ns74=0 ns75=0 ns76=0 ns77=0 ns78=0 ns79=0 ns80=0
+.param ns81=0 ns82=0 ns83=0 ns84=0 ns85=0 ns86=0 ns87=0 ns88=0
+.param ns89=0 ns90=0 ns91=0 ns92=0 ns93=0 ns94=0 ns95=0 ns96=0
+.param ns97=0 ns98=0 ns99=0 ns100=0 ns101=0 ns102=0 ns103=0 ns104=0
+.param ns105=0 ns106=0 ns107=0 ns108=0 ns109=0 ns110=0 ns111=0 ns112=0
+.param ns113=0 ns114=0 ns115=0 ns116=0 ns117=0 ns118=0 ns119=0 ns120=0
+.param ns121=0 ns122=0 ns123=0 ns124=0 ns125=0 ns126=0 ns127=0 ns128=0
+.param ns129=0 ns130=0 ns131=0 ns132=0 ns133=0 ns134=0
+.nodeset v(en)={ns1} v(xbias.enb)={ns2} v(xbias.ngate)={ns3}
+.nodeset v(xbias.pgate)={ns4} v(xbias.nsrc)={ns5} v(xbias.sense)={ns6}
+.nodeset v(xbias.kickp)={ns7} v(xbias.kick)={ns8} v(xbias.kickb)={ns9}
+.nodeset v(xbias.kickb2)={ns10} v(ib)={ns11} v(ibisrc)={ns12}
+.nodeset v(phase)={ns13} v(rst)={ns14} v(int)={ns15}
+.nodeset v(preset)={ns16} v(swap)={ns17} v(b)={ns18}
+.nodeset v(st)={ns19} v(sb)={ns20} v(rsa)={ns21}
+.nodeset v(rsb)={ns22} v(rsm)={ns23} v(xint.phn)={ns24}
+.nodeset v(xint.ph)={ns25} v(xint.enb)={ns26} v(xint.intn)={ns27}
+.nodeset v(xint.intb)={ns28} v(xint.pren)={ns29} v(xint.prb)={ns30}
+.nodeset v(xint.rstn)={ns31} v(xint.swn)={ns32} v(xint.swb)={ns33}
+.nodeset v(xint.bdn)={ns34} v(xint.xnor1.n1)={ns35} v(xint.p2d)={ns36}
+.nodeset v(xint.p1en)={ns37} v(xint.p1eb)={ns38} v(xint.p1e)={ns39}
+.nodeset v(xint.xdl1a.n1)={ns40} v(xint.p1)={ns41} v(xint.xdl1b.n1)={ns42}
+.nodeset v(xint.p1d)={ns43} v(xint.xnor2.n1)={ns44} v(xint.p2en)={ns45}
+.nodeset v(xint.p2eb)={ns46} v(xint.p2e)={ns47} v(xint.xdl2a.n1)={ns48}
+.nodeset v(xint.p2)={ns49} v(xint.xdl2b.n1)={ns50} v(xint.xfire.n1)={ns51}
+.nodeset v(fire)={ns52} v(xint.stenn)={ns53} v(xint.xest.n1)={ns54}
+.nodeset v(xint.sten)={ns55} v(xint.xesb.n1)={ns56} v(xint.sbenn)={ns57}
+.nodeset v(xint.xesb.n2)={ns58} v(xint.xesb.n3)={ns59} v(xint.sben)={ns60}
+.nodeset v(xint.bpr)={ns61} v(xint.xebp.n1)={ns62} v(xint.nbp)={ns63}
+.nodeset v(xint.xersb.n1)={ns64} v(xint.rsbenn)={ns65} v(xint.xersb.n2)={ns66}
+.nodeset v(xint.xersb.n3)={ns67} v(xint.rsben)={ns68} v(xint.rsmenn)={ns69}
+.nodeset v(xint.xersm.n1)={ns70} v(xint.rsmen)={ns71} v(xint.rsaenn)={ns72}
+.nodeset v(xint.xersa.n1)={ns73} v(xint.rsaen)={ns74} v(xint.ipr)={ns75}
+.nodeset v(xint.xeip.n1)={ns76} v(xint.topxn)={ns77} v(xint.xetx.n1)={ns78}
+.nodeset v(xint.topx)={ns79} v(xint.xerst.n1)={ns80} v(xint.rsten)={ns81}
+.nodeset v(xint.xeswa.n1)={ns82} v(xint.swa)={ns83} v(xint.swcd)={ns84}
+.nodeset v(xint.xeswc.n1)={ns85} v(xint.swc)={ns86} v(xint.swad)={ns87}
+.nodeset v(xint.xdswa.n1)={ns88} v(xint.xdswc.n1)={ns89} v(xint.topa)={ns90}
+.nodeset v(xint.bota)={ns91} v(xint.topb)={ns92} v(xint.botb)={ns93}
+.nodeset v(xint.ci1)={ns94} v(xint.ci2)={ns95} v(xint.inbus)={ns96}
+.nodeset v(xint.refbus)={ns97} v(vcm)={ns98} v(vx)={ns99}
+.nodeset v(vint)={ns100} v(xint.vctop)={ns101} v(xint.vc1)={ns102}
+.nodeset v(xint.vc2)={ns103} v(xint.vc3)={ns104} v(xint.vc4)={ns105}
+.nodeset v(xint.vc6)={ns106} v(xint.vcctop)={ns107} v(xint.vcc1)={ns108}
+.nodeset v(xint.vcc2)={ns109} v(xint.vcc3)={ns110} v(xint.vcc4)={ns111}
+.nodeset v(vcmc)={ns112} v(xint.vcc6)={ns113} v(xota.enb)={ns114}
+.nodeset v(xota.enbuf)={ns115} v(xota.tail)={ns116} v(xota.nb)={ns117}
+.nodeset v(xota.vcn)={ns118} v(xota.f1)={ns119} v(xota.f2)={ns120}
+.nodeset v(xota.d1)={ns121} v(xota.out1)={ns122} v(out)={ns123}
+.nodeset v(xcmp.firen)={ns124} v(xcmp.tail)={ns125} v(xcmp.dn)={ns126}
+.nodeset v(xcmp.dp)={ns127} v(xcmp.outn)={ns128} v(xcmp.outp)={ns129}
+.nodeset v(xcmp.q)={ns130} v(xcmp.qb)={ns131} v(xcmp.dbuf)={ns132}
+.nodeset v(dout)={ns133} v(vdcm)={ns134}
+
 .control
 set num_threads=1
 
@@ -102,12 +177,35 @@ set a02      = 0
 set gbw2     = 0
 set beta2    = 0
 set a0min    = 1000
+set iota     = 0
 
-* OTA supply current in phase 2
-op
-let iota = -1e6*i(vdda)
-set iota = $&iota
-destroy all
+set nsnodes = ( en xbias.enb xbias.ngate xbias.pgate xbias.nsrc )
+set nsnodes = ( $nsnodes xbias.sense xbias.kickp xbias.kick xbias.kickb xbias.kickb2 )
+set nsnodes = ( $nsnodes ib ibisrc phase rst int )
+set nsnodes = ( $nsnodes preset swap b st sb )
+set nsnodes = ( $nsnodes rsa rsb rsm xint.phn xint.ph )
+set nsnodes = ( $nsnodes xint.enb xint.intn xint.intb xint.pren xint.prb )
+set nsnodes = ( $nsnodes xint.rstn xint.swn xint.swb xint.bdn xint.xnor1.n1 )
+set nsnodes = ( $nsnodes xint.p2d xint.p1en xint.p1eb xint.p1e xint.xdl1a.n1 )
+set nsnodes = ( $nsnodes xint.p1 xint.xdl1b.n1 xint.p1d xint.xnor2.n1 xint.p2en )
+set nsnodes = ( $nsnodes xint.p2eb xint.p2e xint.xdl2a.n1 xint.p2 xint.xdl2b.n1 )
+set nsnodes = ( $nsnodes xint.xfire.n1 fire xint.stenn xint.xest.n1 xint.sten )
+set nsnodes = ( $nsnodes xint.xesb.n1 xint.sbenn xint.xesb.n2 xint.xesb.n3 xint.sben )
+set nsnodes = ( $nsnodes xint.bpr xint.xebp.n1 xint.nbp xint.xersb.n1 xint.rsbenn )
+set nsnodes = ( $nsnodes xint.xersb.n2 xint.xersb.n3 xint.rsben xint.rsmenn xint.xersm.n1 )
+set nsnodes = ( $nsnodes xint.rsmen xint.rsaenn xint.xersa.n1 xint.rsaen xint.ipr )
+set nsnodes = ( $nsnodes xint.xeip.n1 xint.topxn xint.xetx.n1 xint.topx xint.xerst.n1 )
+set nsnodes = ( $nsnodes xint.rsten xint.xeswa.n1 xint.swa xint.swcd xint.xeswc.n1 )
+set nsnodes = ( $nsnodes xint.swc xint.swad xint.xdswa.n1 xint.xdswc.n1 xint.topa )
+set nsnodes = ( $nsnodes xint.bota xint.topb xint.botb xint.ci1 xint.ci2 )
+set nsnodes = ( $nsnodes xint.inbus xint.refbus vcm vx vint )
+set nsnodes = ( $nsnodes xint.vctop xint.vc1 xint.vc2 xint.vc3 xint.vc4 )
+set nsnodes = ( $nsnodes xint.vc6 xint.vcctop xint.vcc1 xint.vcc2 xint.vcc3 )
+set nsnodes = ( $nsnodes xint.vcc4 vcmc xint.vcc6 xota.enb xota.enbuf )
+set nsnodes = ( $nsnodes xota.tail xota.nb xota.vcn xota.f1 xota.f2 )
+set nsnodes = ( $nsnodes xota.d1 xota.out1 out xcmp.firen xcmp.tail )
+set nsnodes = ( $nsnodes xcmp.dn xcmp.dp xcmp.outn xcmp.outp xcmp.q )
+set nsnodes = ( $nsnodes xcmp.qb xcmp.dbuf dout vdcm )
 
 foreach icfg 1 2 3
   foreach ofs -0.15 0 0.15
@@ -124,6 +222,49 @@ foreach icfg 1 2 3
       alterparam cfg_int   = $intlist[$icfg]
       alterparam vofs      = $ofs
       reset
+
+      set opok  = 0
+      set operr = unknown
+
+      * settling transient
+      * The supplies step at zero with every node at 0 V, and ldc is made
+      * short, because at 1e9 H it would leave the DC loop open for the run.
+      alter ldc = 1n
+      tran 2n 1.5u uic
+      let last = length(time) - 1
+      let inode = 0
+      foreach node $nsnodes
+        let inode = inode + 1
+        let vlast = v($node)[last]
+        alterparam ns$&inode = $&vlast
+      end
+      let vlast = v(vint)[last]
+      set tvint = $&vlast
+      let vlast = v(vcm)[last]
+      set tvcm = $&vlast
+      let vlast = v(xota.out1)[last]
+      set tout1 = $&vlast
+      let vlast = v(ib)[last]
+      set tib = $&vlast
+      destroy all
+      reset
+
+      * operating point
+      * It must hold the transient's state with the OTA input at VCM, or no
+      * figure is printed.
+      op
+      let operr = abs(v(vx) - v(vcm)) + abs(v(vint) - $tvint) + abs(v(vcm) - $tvcm)
+      let operr = operr + abs(v(xota.out1) - $tout1) + abs(v(ib) - $tib)
+      let opflag = operr lt 5e-3
+      set opok  = $&opflag
+      set operr = $&operr
+      if $icfg = 2
+        if $ofs = 0
+          let iota_ua = -1e6*i(vdda)
+          set iota = $&iota_ua
+        end
+      end
+      destroy all
 
       * run 1, voltage injection
       ac dec 20 1 1g
@@ -157,7 +298,7 @@ foreach icfg 1 2 3
       end
 
       * every measure must have succeeded
-      let ok  = 1
+      let ok  = $opok
       let a0c = {$plotv}.a0m
       let a1c = {$plotv}.a1m
       let bc  = {$plotv}.bm
@@ -179,7 +320,7 @@ foreach icfg 1 2 3
 
       if ok = 0
         set okall = 0
-        echo "note: a measure failed in $cfgname[$icfg] at vofs = $ofs"
+        echo "note: a measure failed in $cfgname[$icfg] at vofs = $ofs, operating point error $operr V"
       else
         let pm  = 180 + phu
         let a0v = a0c

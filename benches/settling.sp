@@ -19,14 +19,18 @@ xctrl vdd 0 clk en start addr0 addr1 addr2 rdy dout phase rst preset int swap re
 + code0 code1 code2 code3 code4 code5 code6 code7 valid ctrl_cosim
 
 * cshunt puts 1 fF from every node to ground, a floor of wire load that
-* draws no current (doc/failures.md, entry 13).
-.option method=gear reltol=1e-4 cshunt=1f
+* draws no current (doc/failures.md, entry 13). KLU takes about 15 % off the
+* time of an iteration.
+.option method=gear reltol=1e-4 cshunt=1f klu
 .tran 1n {3.5u + (2*half + 8)*500n} 0 10n
 
 * ------------------------------------------------------------------------------
 * Measurement
 * ------------------------------------------------------------------------------
-* A bottom plate holds what its bus carries when the late phase opens. The
+* A capacitor holds what its bus carries when its top plate opens, as the
+* early phase starts to fall (read at 95 % of VDD), a few gate delays before
+* the bottom plate. Later in that edge the injected charge of the top-plate
+* switch moves the floating plate and, through it, the bus. The
 * cell sample of a cycle is the input bus at the end of phase 1 less the
 * input bus at the end of phase 2, and the reference sample, in cycles that
 * take a reference step, is the reference bus at the end of phase 2 less the
@@ -39,7 +43,7 @@ xctrl vdd 0 clk en start addr0 addr1 addr2 rdy dout phase rst preset int swap re
 
 .control
 set num_threads=1
-save v(vdd) v(halfnum) v(rev) v(valid) v(b) v(xcore.xint.p1) v(xcore.xint.p2)
+save v(vdd) v(halfnum) v(rev) v(valid) v(b) v(xcore.xint.p1e) v(xcore.xint.p2e)
 + v(xcore.xint.inbus) v(xcore.xint.refbus) v(xcore.xint.rsaen) v(xcore.xisrc.mout)
 + v(xcore.fa) v(xcore.xkm.ft) v(xcore.xkm.c7t) v(xcore.xkm.c7b)
 run
@@ -57,11 +61,12 @@ let w_start = vector(2)
 let w_stop = vector(2)
 let w_start[0] = t_rev - (half - 4)*500n
 let w_stop[0] = t_rev - 50n
-let w_start[1] = t_rev + 6u
+let w_start[1] = t_rev + 3u
 let w_stop[1] = t_valid - 600n
 
-set errors = ""
-set rooms = ""
+let v_open = 0.95*vecmax(v(vdd))
+let errs = vector(2)
+let rms = vector(2)
 let side = 0
 while side < 2
   let t_a = w_start[side]
@@ -88,25 +93,25 @@ while side < 2
   let t_p1 = 0
   while t_p1 < t_b
     let t_p1 = -1
-    meas tran t_p1 when v(xcore.xint.p1)=vth fall=$&k
+    meas tran t_p1 when v(xcore.xint.p1e)=$&v_open fall=$&k
     if t_p1 < 0
       let t_p1 = t_b
     end
     if t_p1 > t_a and t_p1 < t_b
       let t_p2 = -1
-      meas tran t_p2 when v(xcore.xint.p2)=vth fall=1 from=$&t_p1
+      meas tran t_p2 when v(xcore.xint.p2e)=$&v_open fall=1 from=$&t_p1
       let t_ref = t_p2 - 10n
-      let in1 = -1
-      let in2 = -1
-      let rf1 = -1
-      let rf2 = -1
-      let ref_on = -1
+      let in1 = -10
+      let in2 = -10
+      let rf1 = -10
+      let rf2 = -10
+      let ref_on = -10
       meas tran in1 find v(xcore.xint.inbus) at=$&t_p1
       meas tran in2 find v(xcore.xint.inbus) at=$&t_p2
       meas tran rf1 find v(xcore.xint.refbus) at=$&t_p1
       meas tran rf2 find v(xcore.xint.refbus) at=$&t_p2
       meas tran ref_on find v(xcore.xint.rsaen) at=$&t_ref
-      if t_p2 < t_p1 or in1 < 0 or in2 < 0 or rf1 < 0 or rf2 < 0 or ref_on < 0
+      if t_p2 < t_p1 or in1 = -10 or in2 = -10 or rf1 = -10 or rf2 = -10 or ref_on = -10
         set ok = 0
       end
       let cell_sum = cell_sum + in1 - in2
@@ -129,24 +134,12 @@ while side < 2
   let ratio_sampled = abs((cell_sum/cells)/(ref_sum/refs))
   let ratio_settled = abs(m_cell/m_ref)
   let error = 256*(ratio_sampled - ratio_settled)
-  set errors = "$errors $&error"
-  set rooms = "$rooms $&m_room"
+  let errs[side] = error
+  let rms[side] = m_room
   let side = side + 1
 end
 
 if $ok = 1
-  let errs = vector(2)
-  let rms = vector(2)
-  let i = 0
-  foreach e $errors
-    let errs[i] = $e
-    let i = i + 1
-  end
-  let i = 0
-  foreach r $rooms
-    let rms[i] = $r
-    let i = i + 1
-  end
   let error_lsb = errs[0]
   if abs(errs[1]) > abs(errs[0])
     let error_lsb = errs[1]

@@ -1,10 +1,10 @@
 Lofkel supply shift of a short conversion of cell 7
 * ==============================================================================
-* supply.sp                 Cell 7 at 1.08 V, then at 1.32 V, 32 + 32 cycles
+* supply.sp                 Cell 7 at 1.08 V, then at 1.32 V, 16 + 16 cycles
 * ==============================================================================
 
 .param cell=7
-.param half=32
+.param half=16
 
 .include benches/converter_core.inc
 .include cells/ctrl_cosim.sp
@@ -13,7 +13,7 @@ Lofkel supply shift of a short conversion of cell 7
 * The logic answers 10 ns after a CLK edge, within the longest time step, so
 * that d_cosim never has to cut a step back, which stopped runs with a time
 * step too small.
-.model ctrl_vvp d_cosim delay=10n simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_h32.vvp"]
+.model ctrl_vvp d_cosim delay=10n simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl_h16.vvp"]
 xctrl vdd 0 clk en start addr0 addr1 addr2 rdy dout phase rst preset int swap rev b
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + code0 code1 code2 code3 code4 code5 code6 code7 valid ctrl_cosim
@@ -28,8 +28,8 @@ xctrl vdd 0 clk en start addr0 addr1 addr2 rdy dout phase rst preset int swap re
 
 .param v_low=1.08
 .param v_high=1.32
-.param t_step=40u
-.param t_second=45u
+.param t_step=24u
+.param t_second=29u
 
 vsup   vdd_s 0 pwl(0 0 100n {v_low} {t_step} {v_low} {t_step + 2u} {v_high})
 rsup   vdd_s vdd 0.5
@@ -56,9 +56,12 @@ ra1    addr1_s addr1 1k
 ra2    addr2_s addr2 1k
 
 * cshunt puts 1 fF from every node to ground, a floor of wire load that
+* cshunt puts 1 fF from every node to ground, a floor of wire load that
 * draws no current. trtol stays at the 1 that XSPICE sets for the bridges,
-* because runs with trtol 7 stopped with a NaN (doc/failures.md, entry 13).
-.option method=gear reltol=1e-4 cshunt=1f
+* because trtol 2 stopped a run of this deck with a NaN and trtol 7 stopped
+* runs (doc/failures.md, entries 13 and 17). KLU takes about 15 % off the
+* time of an iteration.
+.option method=gear reltol=1e-4 cshunt=1f klu
 .tran 1n {t_second + 4u + (2*half + 8)*500n} 0 10n
 
 * ------------------------------------------------------------------------------

@@ -37,9 +37,12 @@ xmnoff sense enb  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 * Start-up
 * kick = NOR(sense, enb) pulls pgate low until the core runs. Two inverters
 * square it up, because a half-on start-up device stirs pgate while sense
-* settles and the pair then oscillates (seen at ss_cold).
-xmpk1  kickp sense VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpk2  kick  enb  kickp VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* settles and the pair then oscillates (seen at ss_cold). The slow sense
+* input sits next to the output and the steady enb next to the rail, which
+* keeps kickp at VDD while EN is high; the other way round, a run with
+* mismatch stopped with a NaN at the kick.
+xmpk1  kickp enb   VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpk2  kick  sense kickp VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmnk1  kick  sense VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmnk2  kick  enb  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmkp1  kickb kick  VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -43,9 +43,8 @@ xmnd n3 D VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u 
 .ends integ_aoi22
 
 * Falling-edge delay, about 3 ns at tt: a long PMOS starves 40 fF. Only the
-* falling edges set a non-overlap, so the rising edge passes at gate speed
-* and switches together with the phase it follows, which spares the
-* simulator one burst of time steps per edge.
+* falling edges set a break before make, so the rising edge passes at gate
+* speed.
 .subckt integ_delay VDD VSS A Y
 xmp1 n1 A  VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmn1 n1 A  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -53,6 +52,15 @@ xc1  n1 VSS cap_cmim w=5.2u l=5.2u
 xmp2 Y  n1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmn2 Y  n1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends integ_delay
+
+* Two-inverter delay of the clock generator, about 50 ps at tt. The second
+* stage is doubled for a fan-out of six gates.
+.subckt integ_buf VDD VSS A Y
+xmp1 n1 A  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmn1 n1 A  VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmp2 Y  n1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmn2 Y  n1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.ends integ_buf
 
 * Transmission gate, L = 0.5 um so that it conducts at mid-level at ss_cold
 .subckt integ_tg VDD VSS A B ON OFF
@@ -84,19 +92,24 @@ xbb1   VDD VSS B      bdn    integ_inv
 * Clock generator
 * ------------------------------------------------------------------------------
 * Each side starts only after the other's late phase, delayed once more, has
-* fallen. The early phase drives the top plates and ends one delay before
-* the late phase, which drives the bottom plates.
+* fallen. The early phase drives the top plates and ends two gates before
+* the late phase, which drives the bottom plates. Every interval is a few
+* gate delays (top plates open four gates before the bottom plates, and
+* close five after the other side's bottom plates open), so that all
+* transitions of a PHASE edge fall within one burst of time steps. Delays
+* of 3 ns each gave three bursts an edge and cost a quarter of the time
+* points of a conversion.
 
 xnor1  VDD VSS p2d    ph     p1en   integ_nor2
 xbuf1a VDD VSS p1en   p1eb   integ_inv
 xbuf1b VDD VSS p1eb   p1e    integ_inv
-xdl1a  VDD VSS p1e    p1     integ_delay
-xdl1b  VDD VSS p1     p1d    integ_delay
+xdl1a  VDD VSS p1e    p1     integ_buf
+xdl1b  VDD VSS p1     p1d    integ_buf
 xnor2  VDD VSS p1d    phn    p2en   integ_nor2
 xbuf2a VDD VSS p2en   p2eb   integ_inv
 xbuf2b VDD VSS p2eb   p2e    integ_inv
-xdl2a  VDD VSS p2e    p2     integ_delay
-xdl2b  VDD VSS p2     p2d    integ_delay
+xdl2a  VDD VSS p2e    p2     integ_buf
+xdl2b  VDD VSS p2     p2d    integ_buf
 
 * Comparator strobe
 * FIRE rises only after phase 2 and its early phase have opened, so the

@@ -32,37 +32,42 @@ xmnc   vcn    vcn    VSS    VSS  sg13_lv_nmos w=0.5u   l=4u     ng=1  as=0.17p  
 * ------------------------------------------------------------------------------
 * First stage, folded cascode
 * ------------------------------------------------------------------------------
-* Input pair in its own well on the tail, so VCM = 0.31 V leaves the tail in
-* saturation at 1.08 V. 6 um sets gm near 80 uS at 5 uA, and the 3 um2 gate
-* keeps the summing-node load near 20 fF.
+* Input pair in its own well on the tail, so VCM (0.31 V in the ota_loop
+* operating point at ss_cold) leaves the tail in saturation at 1.08 V. The
+* 3 um2 gate keeps the summing-node load near an estimated 20 fF. Each
+* device has 74.5 uS at 4.7 uA in the ota_loop operating point at tt.
 xmp1   f1     INN    tail   tail sg13_lv_pmos w=6u     l=0.5u   ng=1  as=2.04p   ad=2.04p   ps=12.68u  pd=12.68u
 xmp2   f2     INP    tail   tail sg13_lv_pmos w=6u     l=0.5u   ng=1  as=2.04p   ad=2.04p   ps=12.68u  pd=12.68u
-* sinks, four units (8 uA), so each cascode branch carries 3 uA
+* sinks, four units (8 uA), which leave each cascode branch 2.8 uA in the
+* ota_loop operating point at tt
 xmns1  f1     nb     VSS    VSS  sg13_lv_nmos w=16u    l=4u     ng=4  as=4.24p   ad=3.04p   ps=26.12u  pd=17.52u
 xmns2  f2     nb     VSS    VSS  sg13_lv_nmos w=16u    l=4u     ng=4  as=4.24p   ad=3.04p   ps=26.12u  pd=17.52u
 * cascodes in weak inversion, L = 2 um for output resistance
 xmnc1  d1     vcn    f1     VSS  sg13_lv_nmos w=4u     l=2u     ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
 xmnc2  out1   vcn    f2     VSS  sg13_lv_nmos w=4u     l=2u     ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
-* mirror load, L = 2 um for gain with the mirror pole kept near 25 MHz
+* mirror load, L = 2 um for gain with the mirror pole estimated near 25 MHz
 xmpl1  d1     d1     VDD    VDD  sg13_lv_pmos w=8u     l=2u     ng=2  as=2.72p   ad=1.52p   ps=17.36u  pd=8.76u
 xmpl2  out1   d1     VDD    VDD  sg13_lv_pmos w=8u     l=2u     ng=2  as=2.72p   ad=1.52p   ps=17.36u  pd=8.76u
 
 * ------------------------------------------------------------------------------
 * Second stage
 * ------------------------------------------------------------------------------
-* driver, short for a small load on out1, gm near 0.2 mS
+* driver, short for a small load on out1, 0.20 mS at 19.0 uA in the
+* ota_loop operating point at tt
 xmp5   OUT    out1   VDD    VDD  sg13_lv_pmos w=8u     l=0.5u   ng=2  as=2.72p   ad=1.52p   ps=17.36u  pd=8.76u
-* sink, W/L of eight units (19 uA at tt, the long channel has the lower
-* threshold), L = 8 um to hold the gain at VCM - 0.15 V
+* sink, W/L of eight units (19.0 uA in the ota_loop operating point at tt,
+* the long channel has the lower threshold), L = 8 um to hold the gain at
+* VCM - 0.15 V
 xmn6   OUT    nb     VSS    VSS  sg13_lv_nmos w=64u    l=8u     ng=16 as=13.36p  ad=12.16p  ps=78.68u  pd=70.08u
 
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
-* Cc (0.44 pF) sets GBW = gm1/Cc at 19 to 32 MHz over the corners
+* Cc (0.44 pF) sets GBW near gm1/Cc. ota_loop measures 23.9 MHz at tt, 18.0 MHz
+* at ss_cold and 31.3 MHz at ff_hot.
 xcc    nz     OUT    cap_cmim w=17u l=17u
-* Rz (14 kohm) is about 2.5/gm5, so the zero lies in the left half plane
-* near 40 MHz and makes up for the second pole.
+* Rz (14 kohm) is about 2.5/gm5, so the zero lies in the left half plane,
+* near 40 MHz by hand, and makes up for the second pole.
 xrz    out1   nz     VSS    rppd w=0.5u l=27u b=0
 
 * ------------------------------------------------------------------------------

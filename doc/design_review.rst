@@ -6,8 +6,9 @@ The plan of the converter was reviewed before design work by working
 concrete cases through it. Each fault that held is listed below with its
 failing case, its severity, the fix taken into the design and the test or run
 that covers it. Entries P1 to P3 were found while the circuit was simulated,
-and C1 to C4 come from a second reading of the plan. A row that names a
-pending item is not covered yet, and that item stays in signoff/pending.
+and C1 to C4 come from a second reading of the plan, and R11 to R16 from
+the review of the first whole circuit. A row that names a pending item is
+not covered yet, and that item stays in signoff/pending.
 
 1. Findings of the plan review
 ==============================
@@ -31,10 +32,10 @@ were drawn.
      - high
      - Two CLK periods a cycle, CA = CB = 50 fF, CI = 100 fF, and a
        capacitor on FA that matches FB.
-     - code_error at ss_cold, not measured yet because the conversion runs
-       stop in ngspice. The extracted matrix and a settling bench of the
-       sampled voltages in both halves at ss_cold are pending
-       (matrix_layout, settling_bench).
+     - code_error at ss_cold on the extracted matrix. The settling bench
+       at ss_cold sets the sampled Kelvin voltages of both halves against
+       their settled values (kelvin_settling) and prints the mirror
+       headroom (mirror_headroom).
    * - R2
      - REV kept as a toggle starts the next conversion reversed, the loop
        runs away and CODE reads 0, 128 or 255.
@@ -58,9 +59,8 @@ were drawn.
      - medium
      - A preset of minus half a step and one final decision added to the
        count.
-     - all_cells at typical, not measured yet because the conversion runs
-       stop in ngspice. The sweep of r from 0.01 to 0.99 needs the model
-       (pending: model).
+     - all_cells at typical. The sweep of r from 0.01 to 0.99 needs the
+       model (pending: model).
    * - R5
      - The residue had no defined sign or step, and read with the wrong
        sign it doubles.
@@ -88,8 +88,8 @@ were drawn.
      - high
      - CLK gated by EN ahead of every flip-flop, the logic simulated as kit
        cells in the iq bench.
-     - active_current and off_current, not measured yet because the iq run
-       stops in ngspice.
+     - active_current and off_current, from the iq bench with the logic as
+       kit cells and CLK running while EN is low.
    * - R9
      - START raised before the wake-up ended, or held from EN, was lost.
      - medium
@@ -100,7 +100,8 @@ were drawn.
      - The CI time budget did not close with 30 full conversions.
      - medium
      - Only full-conversion rows run 256 cycles. Offset and supply run
-       32 + 32 cycles and scale code plus residue.
+       16 + 16 cycles and scale code plus residue, and the settling bench
+       runs 32 + 32.
      - The time of a full conversion and of CI in the README.
 
 2. Findings in simulation
@@ -134,7 +135,7 @@ These faults were met in simulation of the whole converter at typical.
      - medium
      - Four minimum NMOS switches.
      - A short conversion at typical negated the state to within 0.01
-       step. The offset row will cover it once measured.
+       step. The offset row covers it.
    * - P3
      - A second transient after alterparam and reset does not restart the
        co-simulated logic, and the second result was wrong.
@@ -165,9 +166,7 @@ does about it.
      - The offset bench derives the offset charge per cycle from the counts
        and states of the two halves, and the project row offset_charge
        holds it within ±0.1 step at 3 sigma.
-     - offset_charge, 16 mismatch samples at typical, not measured yet
-       because some samples stop in ngspice. Without mismatch the offset
-       bench read -0.004 step a cycle.
+     - offset_charge, 16 mismatch samples at typical.
    * - C2
      - ADDR could change after START and before it was latched at the end
        of the wake count, so another cell was converted.
@@ -191,3 +190,78 @@ does about it.
      - ota_loop measures Φ1, Φ2 and reset with their own loads and reports
        the lowest.
      - ota_phase_margin at every corner.
+
+4. Findings of the review of the first circuit
+==============================================
+
+The review of the first whole circuit found six faults. Each is listed with
+its failing case, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - RDY rose 0.7 to 1.0 ns after EN, before the bias carried current,
+       because the start-up kick pulled the gate that the ready detector
+       watched. With EN tied to a ramping supply the logic left reset while
+       its flip-flops could not hold state.
+     - high
+     - RDY moved into isrc. A 1 um / 2 um NMOS copy of the force loop's
+       replica current works against a 0.6 um / 2 um PMOS copy of the bias
+       current on a node that is held at VDD while EN is low, and three
+       inverters follow it, so RDY needs current in the force loop.
+     - wake and startup print RDY (rdy_us) beside the moment the sensed
+       voltage passes half its final value (half_us). See the note below
+       the table.
+   * - R12
+     - The leakage bench let FT float to FA's level (0.61 V forward against
+       0.42 V in operation at ff_hot).
+     - medium
+     - benches/leak.sp holds every cell, and FA at FT's operating level in
+       each direction, from VRET = 1.125 VBREF.
+     - leakage at ff_hot, on the extracted matrix in both configurations.
+   * - R13
+     - The reverse FB force switch measured about 3.5 kohm at ss_cold, so
+       the mirror output rose to 0.728 V in reverse, 52 mV from its
+       VDD - 0.30 V limit.
+     - medium
+     - VRET lowered to 1.125 VBREF (Rret of nine units), which lowers the
+       whole force chain.
+     - mirror_headroom and kelvin_settling, settling bench at ss_cold.
+   * - R14
+     - The OTA sizing comments claimed a gm near 80 uS and a GBW of 19 to
+       32 MHz that no run had measured.
+     - low
+     - The comments state the figures of ota_loop with their run.
+     - ota_loop at every corner.
+   * - R15
+     - ota_loop found no operating point at fs, 1.32 V, -40 C.
+     - medium
+     - Each configuration of the bench first runs a 1.5 us transient with
+       the DC loop closed, and every node's final voltage becomes a
+       .nodeset. The operating point must then match the transient within
+       5 mV, or no figure is printed.
+     - ota_loop at every corner, and the fs 1.32 V -40 C case of make
+       crossings (doc/crossings.md), 81.6 deg.
+   * - R16
+     - The 1 Gohm node shunt drew about 0.1 step of charge a cycle out of
+       the summing node, so a half could stay flat with B always high.
+     - high
+     - No deck holds a node shunt. The convert bench prints the ones of B
+       in each half (ones_forward, ones_second), each near 128 r.
+     - convert at every corner. tests/unit/test_half_counts.py runs the
+       count on decks with known answers, and on a missing signal that
+       must fail.
+
+RDY now needs current in the force loop, but it still rises a little ahead
+of the moment the sensed voltage passes half its final value: by 8 to 26 ns
+after EN, and by up to 0.6 us on the fast supply ramp of the startup bench
+(hand runs of wake and startup at the three corners). The logic counts
+8 CLK periods (2 us) of wake time after RDY before it starts a conversion,
+so the lead does not reach a result. It is listed here, not mended.

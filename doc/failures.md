@@ -187,4 +187,86 @@ VCMC with its 0.65 pF. The offset only shifts the state band during the
 conversion, and code plus residue is unaffected, but the final decision
 rounds at -0.25 of a step, so the code error at cell 7 reads -0.75 LSB
 where rounding alone would give +0.25. The limit is 3 LSB, and the
-comparator is not changed yet.
+comparator is not changed yet. With the clock generator of entry 17 the
+decision band moved (a state of -19.6 mV was read "below"), but the tt run
+of cell 7 still read 230 against 230.77: its final state lay 11.6 mV below
+VCM and the final decision added nothing.
+
+## 17. CI over its time limit
+
+The CI run of the commit with the drawn matrix did not end within the
+two hours that CI allows. The locked rows need ten whole conversions, 16
+offset samples and the supply, settling and iq runs, about 1400 CPU minutes
+at the run time of entry 14, or three hours on 8 cores.
+
+A 13.5 us window of cell 7 at tt made 704 time points a cycle. About 520 of
+them fell within 10 ns after the two PHASE edges, in three bursts an edge,
+one for the phase that opens and one for each of the two 3 ns delay stages
+after it. The delay stages of the clock generator are now two-inverter
+buffers, so that the early and late phases and the other side's start all
+fall within one burst. The top plates still open four gate delays before
+the bottom plates, and each side starts five gate delays after the other's
+bottom plates have opened. The same window then made 26 % fewer time points
+and 25 % fewer iterations, and the integrator state at each decision moved
+by less than 0.1 mV. The comparator decided "below" at -19.6 mV from VCM,
+where the old timing decided "above" (entry 16). KLU is now set in the
+converter decks, and took 15 % off the same window with the same
+iterations. The offset and supply benches run 16 + 16 cycles in place of
+32 + 32, because both figures are input-referred and scaled from code plus
+residue.
+
+KLU first stopped one of two offset samples with a NaN at 0.24 us, during
+the start-up kick of the bias block, where the run without KLU went on. The
+kick's NOR had its slow input (sense) next to the rail and EN next to the
+output, the order that left the inner stack node of the integrator's gates
+floating (entry 14). With the two PMOS swapped, all 16 mismatch samples of
+the offset deck passed the first 1.5 us with KLU.
+
+Whole conversions of cell 7 with the new clock generator and KLU then took
+57 to 62 CPU minutes each with six to ten runs sharing the 8 cores, which
+still put CI at about 110 minutes. Three more measures were tried in the
+same window and gave no gain: a 20 ns maximum step with the logic
+answering 20 ns after CLK (the same iterations), the kit buffers on SEL
+left out (the same iterations), and a CLK from a smooth source without
+breakpoints (1 % more iterations). trtol 7 was tried once more, with the
+kit buffers of entry 13 in place, and with the sparse solver it stopped
+with "timestep too small" at 13.37 us, so it stays refused. trtol 2
+(`set xtrtol=2`) took 15 % off the iterations, and trtol 3 took 22 %.
+Against trtol 1 they drift the integrator state by 0.022 and 0.038 mV per
+cycle, with the same decisions in every cycle of the window. With trtol 2
+the conversion of cell 7 at ff_hot ended (-0.78 LSB), but the one at tt
+stopped with a NaN at 119.4 us, and so did the second mismatch sample of
+the offset deck at 6.86 us, where trtol 1 had carried both to their end.
+trtol 2 is refused as well, and every converter deck keeps trtol 1. The iq
+bench runs with a 10 ns maximum step in place of 2 ns, which took 11 % off
+its first 6 us, because the bias kick that needed the short step is
+mended (above). signoff runs ten simulations at a time in CI, so that the
+ten whole conversions start together.
+
+## 18. Final decision read from DOUT
+
+The supply bench read 8.1 LSB of shift after the change to 16 + 16 cycles.
+Both conversions ended with code 29, 14 + 14 ones of B and the state about
+30 mV below VCM, but DOUT 20 ns before VALID read low at 1.08 V and high
+at 1.32 V, so code plus residue took one more reference step at 1.32 V.
+The final decision is now taken as the code less the ones of B in both
+halves, which is what the logic counted, and a difference other than 0 or
+1 fails the measurement.
+
+## 19. Sampled Kelvin voltages at ss_cold
+
+The settling bench sets the voltage that each capacitor takes from its bus
+against the voltage of its resistor, in both halves at ss_cold. Read at the
+fall of the late phase (VDD/2) it gave +0.57 LSB forward and +0.11 LSB in
+reverse. With the new clock generator the top plates open only a few gate
+delays earlier, and the charge that the opening top-plate switch injects
+moves the floating plate and the bus within that interval, so the bench now
+reads the bus as the early phase starts to fall (95 % of VDD), before the
+switch has opened. That gives +0.97 LSB forward and -0.90 LSB in reverse,
+against a limit of 0.2 LSB in each half. The two halves err with opposite
+signs, which the reversal cancels, and code_error at ss_cold is +0.2 LSB.
+Read at the early phase's VDD/2 crossing, after the injection, the bench
+gave -8.2 and +7.8 LSB. The bus voltage is not a clean measure of the
+sampled charge in this interval, and the bench needs to read the charge on
+CA at the opening. The circuit is not changed yet, and kelvin_settling is
+pending.
