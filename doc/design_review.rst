@@ -260,8 +260,8 @@ its failing case, the fix and the run that covers it.
        must fail.
 
 RDY now needs current in the force loop, but it still rises a little ahead
-of the moment the sensed voltage passes half its final value: by 8 to 26 ns
-after EN, and by up to 0.6 us on the fast supply ramp of the startup bench
-(hand runs of wake and startup at the three corners). The logic counts
+of the moment the sensed voltage passes half its final value: by 5 to 28 ns
+after EN (wake, CI run of commit 0337aab), and by up to 0.61 us on the fast
+supply ramp of the startup bench (hand runs at the three corners). The logic counts
 8 CLK periods (2 us) of wake time after RDY before it starts a conversion,
 so the lead does not reach a result. It is listed here, not mended.

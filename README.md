@@ -52,28 +52,40 @@ and scripts/ctrl_spice.py).
 
 ## 2 Results
 
-The table below lists each row of the specification with its figure. The
-figures come from `signoff sim` runs by hand on the circuit of this
-release (build/work/v2 to v4), before its CI run. The Kelvin matrix is
-simulated from its extracted netlist, and every other block from its
-schematic with junction areas and estimated wire loads. Rows that are not
-met, or not built, are listed in signoff/pending, which CI prints.
+The table below lists each row of the specification with the figure of its
+bench from `signoff run` in the CI run of commit 0337aab (`bash .ci/run` on
+a fresh clone). The Kelvin matrix is simulated from its extracted netlist,
+and every other block from its schematic with junction areas and estimated
+wire loads. Rows that are not met, or not built, are listed in
+signoff/pending, which CI prints.
 
 | Row                | Limit           | tt          | ss_cold     | ff_hot      | Bench                 |
 |--------------------|-----------------|-------------|-------------|-------------|-----------------------|
 | code_error, cell 7 | at most 3 LSB   | -0.77 LSB   | +0.20 LSB   | -0.78 LSB   | convert               |
-| all_cells          | at most 3 LSB   | see below   |             |             | convert, cells 0 to 7 |
-| supply_shift       | at most 1 LSB   | 0.13 LSB    |             |             | supply                |
-| offset, 3 sigma    | within 0.5 LSB  | 0.33 LSB (2 samples) |    |             | offset                |
+| all_cells          | at most 3 LSB   | not met, see below |      |             | convert, cells 0 to 7 |
+| supply_shift       | at most 1 LSB   | 0.12 LSB    |             |             | supply                |
+| offset, 3 sigma    | within 0.5 LSB  | 0.09 to 0.38 LSB |        |             | offset, 16 samples    |
 | leakage            | at most 20 nA   |             |             | 17.05 nA    | leak                  |
 | wake_up            | at most 2 us    | 0.43 us     | 0.50 us     | 0.45 us     | wake                  |
 | startup            | at most 2 us    | 0.41 us     | 0.70 us     | 0.12 us     | startup               |
 | active_current     | at most 180 uA  | 83.4 uA     |             |             | iq                    |
-| off_current        | at most 100 nA  | 60.8 nA     |             |             | iq                    |
+| off_current        | at most 100 nA  | 60.7 nA     |             |             | iq                    |
 | ota_phase_margin   | at least 55 deg | 79.4 deg    | 75.8 deg    | 75.2 deg    | ota_loop              |
 | isrc_phase_margin  | at least 55 deg | 75.4 deg    | 74.9 deg    | 76.6 deg    | isrc_loop             |
 | logic_reset        | 0 unknown bits  | 0           |             |             | logic (Icarus)        |
 | model_agreement    | at most 2 LSB   | not built   |             |             | model                 |
+
+The conversions of all eight cells at typical are listed below. Three of
+them stopped in ngspice with a NaN before their end (doc/failures.md,
+entry 20), so all_cells has no figure of record. That CI run ended in
+SIGNOFF FAIL for lofkel, because all_cells had no pending row yet, and
+SIGNOFF PASS for kelvin_matrix. The next commit lists all_cells in
+signoff/pending with a reason that starts with 'tool:'. It changes how
+many simulations run at a time, and nothing that they simulate.
+
+| Cell        | 0       | 1     | 2     | 3     | 4       | 5        | 6     | 7     |
+|-------------|---------|-------|-------|-------|---------|----------|-------|-------|
+| Error (LSB) | stopped at 74.6 us | -0.46 | +0.24 | -0.63 | stopped at 8.86 us | stopped at 116.4 us | -0.56 | -0.77 |
 
 The project adds three rows of its own. The offset charge of a cycle, which
 the reversal cancels in the result, must stay within 0.1 of a reference
@@ -81,18 +93,20 @@ step, because beyond that the converter overloads at cell 0 or cell 7. The
 settling bench holds the sampled Kelvin voltages of each half and the
 headroom of the force mirror at ss_cold.
 
-| Row             | Limit                    | Figure                          | Bench              |
-|-----------------|--------------------------|---------------------------------|--------------------|
-| offset_charge   | within 0.1 step, 3 sigma | 0.072 step (2 samples), tt      | offset             |
-| kelvin_settling | within 0.2 LSB           | +0.97 / -0.90 LSB, ss_cold, not met | settling       |
-| mirror_headroom | at least 0.3 V           | 0.366 V, ss_cold                | settling           |
+| Row             | Limit                    | Figure                                  | Bench    |
+|-----------------|--------------------------|-----------------------------------------|----------|
+| offset_charge   | within 0.1 step, 3 sigma | -0.072 to +0.057 step, 16 samples, tt   | offset   |
+| kelvin_settling | within 0.2 LSB           | +1.05 / -0.87 LSB, ss_cold, not met     | settling |
+| mirror_headroom | at least 0.3 V           | 0.366 V, ss_cold                        | settling |
 
 doc/conversion.png shows cell 7 at typical, from a hand run of this
 circuit before the bias change of doc/failures.md, entry 17, which acts
-only at start-up. The force current reverses
-after 128 cycles, the integrator state is negated, VINT stays within
-VCM +- 0.15 V apart from the spikes at the phase edges, and B follows the
-comparator decisions, inverted in the second half.
+only at start-up. The force current reverses after 128 cycles, the
+integrator state is negated, VINT stays within VCM +- 0.15 V apart from the
+spikes at the phase edges, and B follows the comparator decisions,
+inverted in the second half. doc/crossings.md holds the short benches at
+eleven crossings of process, supply, temperature, passives and VBREF, run
+by hand outside CI, where every figure met its limit.
 
 ## 3 Layout
 
@@ -100,7 +114,7 @@ The Kelvin matrix (scripts/draw_kelvin_matrix.py, `make layout`) is one row
 of Rref and the eight cells, each resistor string between its dummies inside
 its own substrate tie ring, with the switches and their drivers below it.
 The figures below come from `signoff run signoff/kelvin_matrix.toml` in the
-CI run of commit 0714f54.
+CI run of commit 0337aab.
 
 | Figure                          | Value                              |
 |---------------------------------|------------------------------------|
@@ -173,10 +187,14 @@ the comparator after the transfer phase has opened.
 
 ## 7 Run times
 
-A whole conversion at typical took about 58 CPU minutes in the hand runs,
-with six to ten runs sharing the 8 cores. The whole CI is recorded after its run. Both are
-benchmarks, not timed tests. doc/failures.md, entries 14 and 17, records
-where the time goes and what was done about it.
+A whole conversion at typical costs 55 to 60 CPU minutes, with ten runs
+sharing the 8 cores in CI. The CI run of commit 0337aab (`bash .ci/run` on
+a fresh clone, 8 cores, signoff running ten simulations at a time) took
+110 minutes, over the 100 minutes that CI may take. The commit after
+it runs sixteen simulations at a time, which a model of the queue with the
+measured run times puts at 100 to 105 minutes; that run has not been made.
+Both are benchmarks, not timed tests. doc/failures.md, entries 14 and 17,
+records where the time goes and what was tried.
 
 ## 8 Documents
 

@@ -240,8 +240,12 @@ the offset deck at 6.86 us, where trtol 1 had carried both to their end.
 trtol 2 is refused as well, and every converter deck keeps trtol 1. The iq
 bench runs with a 10 ns maximum step in place of 2 ns, which took 11 % off
 its first 6 us, because the bias kick that needed the short step is
-mended (above). signoff runs ten simulations at a time in CI, so that the
-ten whole conversions start together.
+mended (above). The CI run of commit 0337aab took 110 minutes, with signoff
+running ten simulations at a time: the ten conversions filled every slot,
+the short runs queued behind them, and the iq run ran alone for its last
+20 minutes. CI now runs sixteen at a time, which a model of the queue with
+the measured run times puts at 100 to 105 minutes. That is still over
+the 100 minutes that CI may take, and that run has not been made.
 
 ## 18. Final decision read from DOUT
 
@@ -262,7 +266,8 @@ reverse. With the new clock generator the top plates open only a few gate
 delays earlier, and the charge that the opening top-plate switch injects
 moves the floating plate and the bus within that interval, so the bench now
 reads the bus as the early phase starts to fall (95 % of VDD), before the
-switch has opened. That gives +0.97 LSB forward and -0.90 LSB in reverse,
+switch has opened. That gives +1.05 LSB forward and -0.87 LSB in reverse in
+CI (+0.97 and -0.90 with trtol 2 in a hand run),
 against a limit of 0.2 LSB in each half. The two halves err with opposite
 signs, which the reversal cancels, and code_error at ss_cold is +0.2 LSB.
 Read at the early phase's VDD/2 crossing, after the injection, the bench
@@ -270,3 +275,22 @@ gave -8.2 and +7.8 LSB. The bus voltage is not a clean measure of the
 sampled charge in this interval, and the bench needs to read the charge on
 CA at the opening. The circuit is not changed yet, and kelvin_settling is
 pending.
+
+## 20. Whole runs stopped in CI
+
+In the CI run of commit 0337aab three of the ten whole conversions stopped
+with "timestep too small": cell 4 at tt at 8.86 us, cell 0 at 74.6 us and
+cell 5 at 116.4 us. Each stop fell within a nanosecond of a PHASE edge, as
+the bridges of the logic begin their ramps after a step of about 2 ns, the
+place of the stops that entry 13 describes. In the run of cell 4 the kit's
+resistor model warned that units of the VCM divider saw more than their
+rated voltage in the failing step, so a Newton iterate had thrown VCM far
+off. The other seven conversions, the 16 offset samples and the supply,
+settling and iq runs ended, and they repeat to the last printed digit from
+run to run, so the same three runs stop in every run of this commit. The
+all_cells row stays pending with a reason that starts with 'tool:',
+because the kit's MOS model has no voltage limiting and the installed
+ngspice restarts every retry of the step from the NaN iterate. No stand-in
+check runs in CI yet. A conversion of cell 4 at tt on an earlier circuit
+(before the ready flag, VRET and clock-generator changes, on the schematic
+matrix) ended at +0.19 LSB, and cell 0 at -0.39 LSB.
