@@ -65,11 +65,64 @@ kit-rules: layout
 	$(PYTHON) -B scripts/check_kit_rules.py $(BUILD)/layout/kelvin_matrix.gds
 
 # ------------------------------------------------------------------------------
+# Flow
+# ------------------------------------------------------------------------------
+# The sequencer through the stock OpenROAD flow into build/flow (about two
+# minutes on two cores), then the PNG of its routed layout.
+
+.PHONY: flow
+
+FLOW_HOME    ?= /opt/orfs/flow
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/lofkel_ctrl/base
+
+flow:
+	bash scripts/run_flow.sh
+	klayout -zz -r flow/layout_png.py -rd gds=$(FLOW_RESULTS)/6_final.gds \
+	  -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -rd out=doc/ctrl_layout.png
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+# make model runs the model bench at typical, which converts cell 7 on
+# transistors too (35 to 60 CPU minutes). make model-sweep takes the header
+# and netlist that make model left and writes doc/model_sweep.txt and
+# doc/model_codes_temp.txt (about 15 minutes on two cores).
+
+MODEL_OUT := $(BUILD)/model
+MODEL_RUN := $(MODEL_OUT)/signoff/spec/model/tt
+
+.PHONY: model model-sweep
+
+model: rtl layout
+	bash tests/model/run.sh
+	signoff sim signoff/lofkel.toml model --corner tt --out $(MODEL_OUT)/signoff
+
+model-sweep:
+	$(PYTHON) -B scripts/model_bench.py sweep --header $(MODEL_RUN)/header.spice --netlist $(MODEL_RUN)/cells.spice --out $(MODEL_OUT)/sweep
+	$(PYTHON) -B scripts/model_bench.py temperature --header $(MODEL_RUN)/header.spice --netlist $(MODEL_RUN)/cells.spice --out $(MODEL_OUT)/temperature --jobs 2
+
+# ------------------------------------------------------------------------------
+# Cell R(T)
+# ------------------------------------------------------------------------------
+# The kit's R(T) of Rref and the cells at typical, then the fit of the
+# model's code plus residue over temperature into doc/cells_rt.png.
+
+RT_RUN   := $(BUILD)/rt_sweep
+RT_CODES ?= doc/model_codes_temp.txt
+
+.PHONY: rt-fit
+
+rt-fit:
+	$(PYTHON) -B scripts/fit_rt.py sweep --out $(RT_RUN)
+	$(PYTHON) -B scripts/fit_rt.py fit $(RT_CODES) $(RT_RUN)/rt_kit.txt --plot doc/cells_rt.png
+
+# ------------------------------------------------------------------------------
 # Logic tests
 # ------------------------------------------------------------------------------
 
 test-logic:
 	bash tests/ctrl/run.sh
+	bash tests/model/run.sh
 	$(PYTHON) -B tests/ctrl/test_ctrl_spice.py
 	$(PYTHON) -B tests/ctrl/test_iq_measure.py
 

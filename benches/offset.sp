@@ -1,7 +1,10 @@
-Lofkel residual offset of a short conversion of cell 0
+Lofkel code plus residue of a 16 + 16 cycle conversion of one cell
 * ==============================================================================
-* offset.sp                 Cell 0 with mismatch, 16 + 16 cycles
+* offset.sp                 Short conversion of one cell, code plus residue
 * ==============================================================================
+* The offset bench runs cell 0 with mismatch. The residue bench runs the
+* cells whose whole conversions stop in ngspice at typical, without
+* mismatch, in place of their all_cells figure (signoff/pending).
 
 .param cell=0
 .param half=16
@@ -22,23 +25,37 @@ xctrl vdd 0 clk en start addr0 addr1 addr2 rdy dout phase rst preset int swap re
 + code0 code1 code2 code3 code4 code5 code6 code7 valid ctrl_cosim
 
 * cshunt puts 1 fF from every node to ground, a floor of wire load that
-* cshunt puts 1 fF from every node to ground, a floor of wire load that
 * draws no current. trtol stays at the 1 that XSPICE sets for the bridges,
 * because trtol 2 stopped a run of this deck with a NaN and trtol 7 stopped
 * runs (doc/failures.md, entries 13 and 17). KLU takes about 15 % off the
-* time of an iteration.
+* time of an iteration. The residue bench sets sparse=1 for the sparse
+* solver, because with KLU the first 8.86 us of cell 4 are those of its
+* whole conversion, which stops there (doc/failures.md, entry 21).
 .option method=gear reltol=1e-4 cshunt=1f klu
 .tran 1n {3.5u + (2*half + 8)*500n} 0 10n
+
+.param sparse=0
+.csparam sparse_level={sparse}
 
 * scripts/code_residue.py turns the result file into code plus residue at
 * 256 cycles, and the offset charge per cycle from the two halves.
 
 .control
 set num_threads=1
+if sparse_level = 1
+  option sparse
+end
 save v(vdd) v(cellnum) v(halfnum) v(careanum) v(rev) v(valid) v(b) v(xcore.vint) v(xcore.vcm) v(dout)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(xcore.fa) v(xcore.xkm.ft) v(xcore.rsa) v(xcore.rsb)
 + v(xcore.xkm.c0t) v(xcore.xkm.c0b)
++ v(xcore.xkm.c1t) v(xcore.xkm.c1b)
++ v(xcore.xkm.c2t) v(xcore.xkm.c2b)
++ v(xcore.xkm.c3t) v(xcore.xkm.c3b)
++ v(xcore.xkm.c4t) v(xcore.xkm.c4b)
++ v(xcore.xkm.c5t) v(xcore.xkm.c5b)
++ v(xcore.xkm.c6t) v(xcore.xkm.c6b)
++ v(xcore.xkm.c7t) v(xcore.xkm.c7b)
 run
 set result = conversion.txt
 .endc

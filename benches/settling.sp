@@ -28,18 +28,24 @@ xctrl vdd 0 clk en start addr0 addr1 addr2 rdy dout phase rst preset int swap re
 * Measurement
 * ------------------------------------------------------------------------------
 * A capacitor holds what its bus carries when its top plate opens, as the
-* early phase starts to fall (read at 95 % of VDD), a few gate delays before
-* the bottom plate. Later in that edge the injected charge of the top-plate
-* switch moves the floating plate and, through it, the bus. The
-* cell sample of a cycle is the input bus at the end of phase 1 less the
-* input bus at the end of phase 2, and the reference sample, in cycles that
-* take a reference step, is the reference bus at the end of phase 2 less the
-* reference bus at the end of phase 1. Each is set against the voltage of its
-* resistor, read at the resistor's contacts and averaged over the half. The
-* first four cycles of each half are left out. The error is given as the
-* code error that the sampled ratio makes against the settled one, in each
-* half, and the figure is the larger in magnitude. The mirror headroom is
-* VDD less the highest mirror output in each half.
+* early phase falls, a few gate delays before the bottom plate. The buses are
+* read 1 ns before the early phase passes 95 % of VDD: up to 0.2 ns before
+* that crossing each bus follows its tap within a few microvolts, and in the
+* last 0.2 ns the falling top-plate gate couples about -0.3 mV into it through
+* the capacitor, which is charge injection that the reversal cancels (offset
+* rows), not settling. The chain settles with time constants of tens of ns,
+* so reading 1 ns early overstates what is left by a few per cent (hand run
+* of this deck at ss_cold, doc/failures.md, entry 21). The cell sample of a
+* cycle is the input bus at the end of phase 1 less the input bus at the end
+* of phase 2, and the reference sample, in cycles that take a reference step,
+* is the reference bus at the end of phase 2 less the reference bus at the
+* end of phase 1. Each is set against the voltage of its resistor, read at
+* the resistor's contacts and averaged over the half. The first four cycles
+* of each half are left out. Each half's error is the code error that its
+* sampled ratio makes against the settled one. A code is formed over both
+* halves of 128 cycles each, so the code error that the sampled voltages
+* make, the figure, is the mean of the two; both halves are printed too. The
+* mirror headroom is VDD less the highest mirror output in each half.
 
 .control
 set num_threads=1
@@ -101,15 +107,17 @@ while side < 2
       let t_p2 = -1
       meas tran t_p2 when v(xcore.xint.p2e)=$&v_open fall=1 from=$&t_p1
       let t_ref = t_p2 - 10n
+      let t_r1 = t_p1 - 1n
+      let t_r2 = t_p2 - 1n
       let in1 = -10
       let in2 = -10
       let rf1 = -10
       let rf2 = -10
       let ref_on = -10
-      meas tran in1 find v(xcore.xint.inbus) at=$&t_p1
-      meas tran in2 find v(xcore.xint.inbus) at=$&t_p2
-      meas tran rf1 find v(xcore.xint.refbus) at=$&t_p1
-      meas tran rf2 find v(xcore.xint.refbus) at=$&t_p2
+      meas tran in1 find v(xcore.xint.inbus) at=$&t_r1
+      meas tran in2 find v(xcore.xint.inbus) at=$&t_r2
+      meas tran rf1 find v(xcore.xint.refbus) at=$&t_r1
+      meas tran rf2 find v(xcore.xint.refbus) at=$&t_r2
       meas tran ref_on find v(xcore.xint.rsaen) at=$&t_ref
       if t_p2 < t_p1 or in1 = -10 or in2 = -10 or rf1 = -10 or rf2 = -10 or ref_on = -10
         set ok = 0
@@ -140,10 +148,7 @@ while side < 2
 end
 
 if $ok = 1
-  let error_lsb = errs[0]
-  if abs(errs[1]) > abs(errs[0])
-    let error_lsb = errs[1]
-  end
+  let error_lsb = 0.5*(errs[0] + errs[1])
   let headroom_v = rms[0]
   if rms[1] < rms[0]
     let headroom_v = rms[1]

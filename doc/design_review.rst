@@ -33,9 +33,10 @@ were drawn.
      - Two CLK periods a cycle, CA = CB = 50 fF, CI = 100 fF, and a
        capacitor on FA that matches FB.
      - code_error at ss_cold on the extracted matrix. The settling bench
-       at ss_cold sets the sampled Kelvin voltages of both halves against
-       their settled values (kelvin_settling) and prints the mirror
-       headroom (mirror_headroom).
+       at ss_cold sets the sampled Kelvin voltages of each half against
+       their settled values, prints both halves, and gives the code error
+       of the two together (kelvin_settling) and the mirror headroom
+       (mirror_headroom).
    * - R2
      - REV kept as a toggle starts the next conversion reversed, the loop
        runs away and CODE reads 0, 128 or 255.
@@ -73,8 +74,10 @@ were drawn.
      - low to medium
      - The integrator's clock generator fires the comparator after Φ2 and
        its early phase have opened.
-     - convert at every corner. The datasheet plot of the summing node at
-       the comparator edge is pending (datasheet).
+     - convert at every corner. doc/kickback.png, in the datasheet, shows
+       the summing node at the comparator edge (hand run of the convert
+       deck, cell 4 at tt): the top plates leave VX before FIRE rises, and
+       VX is back within 1 mV of VCM some 20 ns later.
    * - R7
      - With EN high during the supply ramp the flip-flops started at random.
      - high

@@ -3,8 +3,10 @@
 # run.sh                    Icarus runs of the sequencer testbenches
 # ==============================================================================
 # With no argument every testbench runs, and "failures = N" and
-# "reset_unknowns = N" are printed. With "reset" only the reset testbench runs
-# and only "reset_unknowns = N" is printed, for the sign-off logic bench.
+# "reset_unknowns = N" are printed. With "signoff" the reset testbench and the
+# testbench around the model run, for the sign-off logic bench, and both
+# counts are printed. With "reset" only the reset testbench runs and only
+# "reset_unknowns = N" is printed.
 # A count is printed only when every run compiled, ran and reported it, and
 # the exit status is 2 when one did not.
 
@@ -12,15 +14,16 @@ set -u
 
 mode="${1:-all}"
 case "${mode}" in
-  all | reset) ;;
+  all | signoff | reset) ;;
   *)
-    echo "usage: run.sh [reset]" >&2
+    echo "usage: run.sh [signoff | reset]" >&2
     exit 2
     ;;
 esac
 
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)"
 rtl="${root}/rtl/lofkel_ctrl.sv"
+model="${root}/model/lofkel_model.sv"
 
 # Under signoff every run keeps its files in its own folder
 if [ -n "${SIGNOFF_DIR:-}" ]; then
@@ -37,21 +40,30 @@ broken=0
 # ------------------------------------------------------------------------------
 # One run
 # ------------------------------------------------------------------------------
-# run NAME HALF: compiles and runs one testbench, adds its counts.
+# run NAME HALF [DUTY]: compiles and runs one testbench, adds its counts.
+# The testbench around the model also takes the CLK duty cycle.
 
 count_of() {
   sed -n "s/^$1 = \([0-9][0-9]*\)\$/\1/p" "$2" | tail -n 1
 }
 
 run() {
-  local name="$1" half="$2"
-  local vvp="${build}/${name}_h${half}.vvp"
-  local log="${build}/${name}_h${half}.log"
+  local name="$1" half="$2" duty="${3:-}"
+  local tag="${name}_h${half}${duty:+_d${duty}}"
+  local vvp="${build}/${tag}.vvp"
+  local log="${build}/${tag}.log"
   local count unknown
+  local sources=("${rtl}")
+  local defines=(-P "${name}.HALF=${half}")
 
-  if ! iverilog -g2012 -P "${name}.HALF=${half}" -o "${vvp}" \
-      "${rtl}" "${root}/tests/ctrl/${name}.sv" >"${log}" 2>&1; then
-    echo "${name} HALF=${half}: compile failed, see ${log}" >&2
+  if [ -n "${duty}" ]; then
+    sources+=("${model}")
+    defines+=(-P "${name}.DUTY=${duty}")
+  fi
+
+  if ! iverilog -g2012 "${defines[@]}" -o "${vvp}" \
+      "${sources[@]}" "${root}/tests/ctrl/${name}.sv" >"${log}" 2>&1; then
+    echo "${tag}: compile failed, see ${log}" >&2
     broken=1
     return
   fi
@@ -62,7 +74,7 @@ run() {
 
   count="$(count_of failures "${log}")"
   if [ -z "${count}" ]; then
-    echo "${name} HALF=${half}: no failure count, see ${log}" >&2
+    echo "${tag}: no failure count, see ${log}" >&2
     broken=1
     return
   fi
@@ -77,7 +89,7 @@ run() {
     unknowns=$((unknowns + unknown))
     echo "${name} HALF=${half}: ${count} failed checks, ${unknown} unknown output bits" >&2
   else
-    echo "${name} HALF=${half}: ${count} failed checks" >&2
+    echo "${tag}: ${count} failed checks" >&2
   fi
   failures=$((failures + count))
 }
@@ -93,6 +105,11 @@ if [ "${mode}" = "all" ]; then
 fi
 run tb_ctrl_reset 128
 run tb_ctrl_reset 4
+if [ "${mode}" != "reset" ]; then
+  run tb_model 128 0.50
+  run tb_model 128 0.45
+  run tb_model 128 0.55
+fi
 
 if [ "${broken}" -ne 0 ]; then
   echo "logic testbench could not run" >&2
@@ -113,8 +130,12 @@ if [ "${mode}" = "reset" ]; then
   exit 0
 fi
 
+# Under signoff the limits judge both counts
 echo "failures = ${failures}"
 echo "reset_unknowns = ${unknowns}"
+if [ "${mode}" = "signoff" ]; then
+  exit 0
+fi
 if [ "${failures}" -ne 0 ] || [ "${unknowns}" -ne 0 ]; then
   exit 1
 fi

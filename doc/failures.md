@@ -294,3 +294,76 @@ ngspice restarts every retry of the step from the NaN iterate. No stand-in
 check runs in CI yet. A conversion of cell 4 at tt on an earlier circuit
 (before the ready flag, VRET and clock-generator changes, on the schematic
 matrix) ended at +0.19 LSB, and cell 0 at -0.39 LSB.
+
+## 21. Sparse solver in place of KLU
+
+The three stops of entry 20 all came at the first time step after the logic
+had moved PHASE, and KLU in ngspice refactors each matrix on the pivot order
+of its first factorisation without a check of the size of the pivots, which
+the sparse solver makes. The convert deck was therefore run without KLU on
+cells 0, 4 and 5 at tt and cell 7 at ss_cold and ff_hot (signoff sim, one
+run each). Cell 4 then passed its old stop at 8.86 us, but stopped at
+88.86 us, cell 0 stopped at 102.86 us, and cell 7 at ss_cold, which had
+ended with KLU, stopped at 124.86 us. Cell 5 ended (131 against 130.84, +0.16
+LSB), and cell 7 at ff_hot ended with the same code as with KLU (230,
+-0.784 LSB). The solver is not the cause, so the
+converter decks keep KLU.
+
+Each of the six stops seen so far, with either solver, starts from the time
+point at which the bridge of PHASE begins its falling ramp, 10.6 to 10.8 ns
+after a rising CLK edge, at the end of phase 2 with the comparator in reset.
+With `set ngdebug`, ngspice named only the first node of its list
+(xcore.xbias.enb) as NaN after the failed iteration, which places nothing.
+Nothing in the circuit moves in that step, and the same edge passes about
+260 times in every conversion,
+so no node of the design could be named as the cause, and every change to
+the circuit or the options so far moved the stop rather than removing it
+(entries 13, 17 and this one). The whole conversions of cells 0, 4 and 5 at
+tt therefore stay as listed failures (all_cells, a 'tool:' row in
+signoff/pending), and a short conversion of each of these cells stands in
+for them: 16 + 16 cycles, whose code plus residue at 256 cycles is set
+against the true ratio of the same run (the project row all_cells_short,
+through the offset deck without mismatch). The short runs use the sparse
+solver, because with KLU the first 8.86 us of cell 4 are those of its whole
+conversion, and it stopped at the same point. With the sparse solver the
+three cells read +0.19, +0.19 and -0.12 LSB (signoff sim residue at tt).
+
+## 22. Settling bench read the top-plate edge
+
+The settling bench read the buses as the early phase passed 95 % of VDD.
+A hand run of the bench at ss_cold that saved the buses, the Kelvin taps and
+the capacitor plates showed that up to 0.2 ns before that crossing each bus
+follows its tap within a few microvolts (1 uV on the input and reference
+buses in phase 1, 7 uV on the input bus in phase 2), and that in the last
+0.2 ns the falling gate of the top-plate switch couples about -0.3 mV into
+the bus through the capacitor. That is charge injection, the same in both
+halves, and the offset rows hold it. The bench now reads the buses 1 ns
+before the crossing. The chain itself is not fully settled at the sampling
+instants: against the averages over each half, the sampled ratio errs by
++0.97 LSB forward and -1.08 LSB in reverse at ss_cold (signoff sim settling,
+ss_cold). The two halves err with opposite signs, as an offset that moves
+with the force direction would, so the code, formed over both halves of
+128 cycles, errs by their mean, -0.05 LSB. kelvin_settling is a code error,
+so the bench now gives that mean as its figure and prints both halves
+beside it.
+
+## 23. rhigh cells above their nominal values
+
+The kit's R(T) sweep of the cells at typical (scripts/fit_rt.py sweep)
+gave 5116, 7075, 10200 and 13128 ohm for cells 3 to 6, 8.8, 4.0, 2.0 and
+1.0 % above the nominal values of the cell table. The kit's rhigh has an
+effective width of the drawn width less 0.04 um, and
+scripts/gen_kelvin_matrix.py sizes the units by the drawn width. Every code
+row is set against the true ratio of its own run, so no row moves, and
+cell 6 (168.5 in the model at tt) at the largest rhigh factor of the plan
+(1.34) would read about 226, still
+below cell 7. The unit lengths are not changed yet.
+
+## 24. Comparator block run at -40 C
+
+The model bench finds the comparator offset from a staircase on the
+comparator alone. At -40 C that run stopped with "timestep too small" until
+its PHASE input was driven through a kit buffer (sg13g2_buf_1), as on the
+chip and as in the converter decks. It has been run at tt and at the eight
+temperatures of the model's record, at typical process, and not at ss_cold
+or ff_hot.
