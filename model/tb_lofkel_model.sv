@@ -6,6 +6,8 @@
 
 module tb_lofkel_model;
 
+  parameter int HALF = 128;
+
   localparam real PERIOD = 250.0;
 
   logic       clk   = 1'b0;
@@ -16,7 +18,7 @@ module tb_lofkel_model;
   logic       valid;
   logic       rdy;
 
-  lofkel_model model (.*);
+  lofkel_model #(.HALF(HALF)) model (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 

@@ -7,7 +7,8 @@
 Under signoff (bench model) it runs at the corner that signoff gives, with
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in $SIGNOFF_DIR, and prints
 
-    diff_lsb        model code less transistor code, cell 7
+    diff_lsb        model less transistors, code plus residue of cell 7 at 256
+                    cycles, both from a conversion of 16 + 16 cycles
     code_cellN      model code of cell N
     worst_error_lsb worst model code error against 256*Rcell/Rref
 
@@ -35,7 +36,8 @@ PARAM_NAMES = (["i_fwd", "i_rev", "i_leak", "r_ref"] + [f"r_cell{cell}" for cell
                + ["preset_share", "c_a", "c_b", "c_i", "a0", "v_ota_offset", "v_cmp_offset"])
 TEMPERATURES = [-40, -15, 0, 27, 50, 85, 105, 125]
 CONVERT_CELL = 7
-TRANSISTOR_MINUTES = 110
+CONVERT_HALF = 16
+TRANSISTOR_MINUTES = 60
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SPICE_ERROR = re.compile(r"(?m)^\s*(?:Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
                          r"Timestep too small|no such command|Unable to open|Transient op finished")
@@ -480,11 +482,14 @@ def read_params(path):
 # Model
 # ------------------------------------------------------------------------------
 
-def compile_model(folder, testbench):
+def compile_model(folder, testbench, half=None):
+    """The model testbench, at the product's 128 cycles a half unless half is given."""
     os.makedirs(folder, exist_ok=True)
-    vvp = os.path.join(folder, os.path.splitext(os.path.basename(testbench))[0] + ".vvp")
+    name = os.path.splitext(os.path.basename(testbench))[0]
+    vvp = os.path.join(folder, name + (f"_h{half}" if half else "") + ".vvp")
     sources = [os.path.join(ROOT, "rtl", "lofkel_ctrl.sv"), os.path.join(ROOT, "model", "lofkel_model.sv"), testbench]
-    done = subprocess.run(["iverilog", "-g2012", "-o", vvp, *sources], capture_output=True, text=True)
+    defines = ["-P", f"{name}.HALF={half}"] if half else []
+    done = subprocess.run(["iverilog", "-g2012", *defines, "-o", vvp, *sources], capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"iverilog failed: {done.stderr.strip()}")
     return vvp
@@ -522,10 +527,11 @@ def model_values(text):
     return values
 
 
-def run_model(params_file, folder, values=False):
+def run_model(params_file, folder, values=False, half=None):
     """Codes and expected codes of the eight cells, or their code plus residue."""
-    vvp = compile_model(folder, os.path.join(ROOT, "model", "tb_lofkel_model.sv"))
-    text = run_vvp(vvp, [f"+params={params_file}"], os.path.join(folder, "model.log"))
+    vvp = compile_model(folder, os.path.join(ROOT, "model", "tb_lofkel_model.sv"), half)
+    log = os.path.join(folder, f"model_h{half}.log" if half else "model.log")
+    text = run_vvp(vvp, [f"+params={params_file}"], log)
     return model_values(text) if values else model_codes(text)
 
 
@@ -582,40 +588,53 @@ def without_subckts(lines, names):
 
 
 def transistor_deck(header, netlist, vvp):
-    """benches/convert.sp on the netlist of the run, with its own build of the logic."""
+    """benches/offset.sp for cell 7 on the netlist of the run, with its own build of the logic."""
     skipped = {os.path.normpath(os.path.join(ROOT, "cells", f"{cell}.sp")) for cell in library_cells()}
-    lines = flat_deck(os.path.join(ROOT, "benches", "convert.sp"), skipped)
+    lines = flat_deck(os.path.join(ROOT, "benches", "offset.sp"), skipped)
     defined = {words[1].lower() for words in (line.split() for line in joined_lines(open(netlist).read()))
                if len(words) > 1 and words[0].lower() == ".subckt"}
     lines = without_subckts(lines, defined)
     body = "\n".join(lines)
-    body, count = re.subn(r'(?m)^(\.model\s.*sim_args=\[")[^"]*ctrl_h128\.vvp("\])', rf"\g<1>{vvp}\g<2>", body)
+    body, count = re.subn(rf'(?m)^(\.model\s.*sim_args=\[")[^"]*ctrl_h{CONVERT_HALF}\.vvp("\])', rf"\g<1>{vvp}\g<2>", body)
     if count != 1:
-        raise BenchError("benches/convert.sp loads no ctrl_h128.vvp")
+        raise BenchError(f"benches/offset.sp loads no ctrl_h{CONVERT_HALF}.vvp")
     body = re.sub(r"(?m)^\.param cell=\S+", f".param cell={CONVERT_CELL}", body)
     body = re.sub(r"(?mi)^\.end\s*$", "", body)
     title, rest = body.split("\n", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}\n.end\n"
 
 
-def transistor_code_of(text):
-    found = re.findall(r"(?m)^code = (\d+)\s*$", text)
-    if len(found) != 1:
-        raise BenchError("the transistor conversion printed no single code")
-    return int(found[0])
+def transistor_value_of(path):
+    """Code plus residue at 256 cycles from the result file of the short conversion."""
+    sys.path.insert(0, os.path.join(ROOT, "scripts"))
+    import code_residue
+
+    try:
+        values = code_residue.read_values(path)
+    except code_residue.MeasurementError as error:
+        raise BenchError(f"the transistor conversion: {error}") from None
+    if values["half"] != CONVERT_HALF:
+        raise BenchError(f"the transistor conversion ran {values['half']:g} cycles a half, not {CONVERT_HALF}")
+    return code_residue.scaled(values)
 
 
 def start_transistor(header, netlist, folder):
-    """Start the conversion of cell 7; returns the process and a function that waits for its code."""
+    """Start the short conversion of cell 7; returns the process and a function that waits for its value."""
     os.makedirs(os.path.join(folder, "convert"), exist_ok=True)
-    vvp = os.path.join(folder, "convert", "ctrl_h128.vvp")
-    done = subprocess.run(["iverilog", "-g2012", "-P", "lofkel_ctrl_cosim.HALF=128", "-o", vvp,
+    vvp = os.path.join(folder, "convert", f"ctrl_h{CONVERT_HALF}.vvp")
+    done = subprocess.run(["iverilog", "-g2012", "-P", f"lofkel_ctrl_cosim.HALF={CONVERT_HALF}", "-o", vvp,
                            os.path.join(ROOT, "rtl", "lofkel_ctrl.sv"), os.path.join(ROOT, "rtl", "lofkel_ctrl_cosim.sv")],
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"iverilog failed on the logic: {done.stderr.strip()}")
-    process, deck, log = start_ngspice(folder, "convert", transistor_deck(header, netlist, "./ctrl_h128.vvp"))
-    return process, lambda: transistor_code_of(finish_ngspice(process, deck, log, TRANSISTOR_MINUTES))
+    process, deck, log = start_ngspice(folder, "convert",
+                                       transistor_deck(header, netlist, f"./ctrl_h{CONVERT_HALF}.vvp"))
+
+    def value():
+        finish_ngspice(process, deck, log, TRANSISTOR_MINUTES)
+        return transistor_value_of(os.path.join(os.path.dirname(deck), "conversion.txt"))
+
+    return process, value
 
 
 # ------------------------------------------------------------------------------
@@ -745,12 +764,16 @@ def signoff_run():
         write_params(params_file, params, f"block runs at corner {os.environ.get('SIGNOFF_CORNER', '')}")
         codes = {cell: code for cell, (code, _) in run_model(params_file, os.path.join(folder, "model")).items()}
         error = worst_error(codes, params)
-        transistor_code = transistor()
+        model_value = run_model(params_file, os.path.join(folder, "model"), values=True,
+                                half=CONVERT_HALF)[CONVERT_CELL]
+        transistor_value = transistor()
     finally:
         if process.poll() is None:
             process.kill()
             process.wait()
-    print(f"diff_lsb = {codes[CONVERT_CELL] - transistor_code}")
+    print(f"model_value = {model_value:.4f}")
+    print(f"transistor_value = {transistor_value:.4f}")
+    print(f"diff_lsb = {model_value - transistor_value:.4f}")
     for cell in CELLS:
         print(f"code_cell{cell} = {codes[cell]}")
     print(f"worst_error_lsb = {error:.3f}")

@@ -199,10 +199,22 @@ class Codes(unittest.TestCase):
         with self.assertRaises(BenchError):
             model_bench.model_values(text.replace("value 70.25", "value x"))
 
-    def test_transistor_code(self):
-        self.assertEqual(model_bench.transistor_code_of("code = 230\nideal_code = 230.7\n"), 230)
+    def test_transistor_value(self):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        path = os.path.join(folder, "conversion.txt")
+        lines = {"half": 16, "code": 29, "dout_final": 1, "vint_final": 0.35, "vcm_final": 0.34,
+                 "vref": 0.2, "ci_over_ca": 2.0, "ratio": 0.9}
+        with open(path, "w") as handle:
+            handle.write("".join(f"{name} {value}\n" for name, value in lines.items()))
+        # 8 * (29 + 0.5 + (0.34 - 0.35) / 0.1)
+        self.assertAlmostEqual(model_bench.transistor_value_of(path), 235.2)
+        with open(path, "w") as handle:
+            handle.write("".join(f"{name} {value}\n" for name, value in (lines | {"half": 128}).items()))
         with self.assertRaises(BenchError):
-            model_bench.transistor_code_of("measurement failed\n")
+            model_bench.transistor_value_of(path)
+        with self.assertRaises(BenchError):
+            model_bench.transistor_value_of(os.path.join(folder, "missing.txt"))
 
     def test_sweep_summary(self):
         rows = [(0.1, 26), (0.1 + 1 / 256, 27), (0.1 + 3 / 256, 29)]

@@ -69,40 +69,71 @@ capacitors are on it.
 ## 4 Electrical characteristics
 
 The table below gives every row of the specification, and the project's
-own rows, with the figure of its bench. The source says whether the figure
-comes from the transistors with the Kelvin matrix extracted (extracted), from
-schematics alone (schematic), or from the real-number model (model).
+own rows, with the figure of its bench from `signoff run` in the CI run of
+commit fbcdbe3 (`bash .ci/run` on a fresh clone), unless the run column
+says otherwise. The source says whether the figure comes from the
+transistors with the Kelvin matrix extracted (extracted), from schematics
+alone (schematic), from the real-number model (model), or from the logic.
 
-| Row                | Limit            | Figure                        | Corner        | Source    | Run     |
-|--------------------|------------------|-------------------------------|---------------|-----------|---------|
-| code_error, cell 7 | at most 3 LSB    | -0.77 / +0.20 / -0.78 LSB     | tt / ss_cold / ff_hot | extracted | CI      |
-| all_cells          | at most 3 LSB    | -0.77 to +0.24 LSB, cells 1, 2, 3, 6, 7 | tt  | extracted | CI      |
-| all_cells_short    | within 3 LSB     | +0.19, +0.19, -0.12 LSB, cells 0, 4, 5 | tt   | extracted | CI      |
-| supply_shift       | at most 1 LSB    | 0.12 LSB                      | tt            | extracted | CI      |
-| offset, 3 sigma    | within 0.5 LSB   | 0.09 to 0.38 LSB, 16 samples  | tt            | extracted | CI      |
-| offset_charge      | within 0.1 step  | -0.072 to +0.057 step         | tt            | extracted | CI      |
-| leakage            | at most 20 nA    | 17.05 nA                      | ff_hot        | extracted | CI      |
-| wake_up            | at most 2 us     | 0.43 / 0.50 / 0.45 us         | tt / ss_cold / ff_hot | extracted | CI |
-| startup            | at most 2 us     | 0.41 / 0.70 / 0.12 us         | tt / ss_cold / ff_hot | extracted | CI |
-| active_current     | at most 180 uA   | 83.4 uA                       | tt            | extracted | CI      |
-| off_current        | at most 100 nA   | 60.7 nA                       | tt            | extracted | CI      |
-| ota_phase_margin   | at least 55 deg  | 79.4 / 75.8 / 75.2 deg        | tt / ss_cold / ff_hot | schematic | CI |
-| isrc_phase_margin  | at least 55 deg  | 75.4 / 74.9 / 76.6 deg        | tt / ss_cold / ff_hot | schematic | CI |
-| kelvin_settling    | within 0.2 LSB   | -0.05 LSB (halves +0.97, -1.08) | ss_cold     | extracted | CI      |
-| mirror_headroom    | at least 0.3 V   | 0.366 V                       | ss_cold       | extracted | CI      |
-| model_agreement    | at most 2 LSB    | pending                       | tt            | model     | CI      |
-| logic_bench        | 0 failures       | 0                             |               | model     | CI      |
-| logic_reset        | 0 unknown bits   | 0                             |               | RTL       | CI      |
+| Row                | Limit            | Figure                                  | Corner                | Source    | Run |
+|--------------------|------------------|-----------------------------------------|-----------------------|-----------|-----|
+| code_error, cell 7 | at most 3 LSB    | -0.77 / +0.20 / -0.78 LSB               | tt / ss_cold / ff_hot | extracted | CI  |
+| all_cells          | at most 3 LSB    | -0.77 to +0.24 LSB, cells 1, 2, 3, 6, 7 | tt                    | extracted | CI  |
+| all_cells_short    | within 3 LSB     | +0.19, +0.19, -0.12 LSB, cells 0, 4, 5  | tt                    | extracted | CI  |
+| supply_shift       | at most 1 LSB    | 0.12 LSB                                | tt                    | extracted | CI  |
+| offset, 3 sigma    | within 0.5 LSB   | 0.09 to 0.38 LSB, 16 samples            | tt                    | extracted | CI  |
+| offset_charge      | within 0.1 step  | -0.072 to +0.057 step, 16 samples       | tt                    | extracted | CI  |
+| leakage            | at most 20 nA    | 17.05 nA                                | ff_hot                | extracted | CI  |
+| wake_up            | at most 2 us     | 0.43 / 0.50 / 0.45 us                   | tt / ss_cold / ff_hot | extracted | CI  |
+| startup            | at most 2 us     | 0.41 / 0.70 / 0.12 us                   | tt / ss_cold / ff_hot | extracted | CI  |
+| active_current     | at most 180 uA   | 83.4 uA                                 | tt                    | extracted | CI  |
+| off_current        | at most 100 nA   | 60.7 nA                                 | tt                    | extracted | CI  |
+| ota_phase_margin   | at least 55 deg  | 79.4 / 75.8 / 75.2 deg                  | tt / ss_cold / ff_hot | schematic | CI  |
+| isrc_phase_margin  | at least 55 deg  | 75.4 / 74.9 / 76.6 deg                  | tt / ss_cold / ff_hot | schematic | CI  |
+| kelvin_settling    | within 0.2 LSB   | -0.05 LSB (halves +0.97, -1.08)         | ss_cold               | extracted | CI  |
+| mirror_headroom    | at least 0.3 V   | 0.366 V                                 | ss_cold               | extracted | CI  |
+| model_agreement    | at most 2 LSB    | +0.28 LSB (model 230.72, transistors 230.44) | tt                    | model, extracted | signoff sim model, tt |
+| model_code_error   | within 3 LSB     | -0.54 LSB (cell 6)                      | tt                    | model     | CI  |
+| logic_bench        | 0 failures       | 0                                       |                       | logic     | CI  |
+| logic_reset        | 0 unknown bits   | 0                                       |                       | logic     | CI  |
+| flow_setup_slack   | at least 0 ns    | 9.40 ns                                 | slow                  | routed    | CI  |
+| flow_hold_slack    | at least 0 ns    | 0.18 ns                                 | fast                  | routed    | CI  |
+| flow_violations    | 0                | 0                                       |                       | routed    | CI  |
 
 The whole conversions of cells 0, 4 and 5 at typical stop in ngspice before
 their end, at the first time step after a PHASE edge, so their all_cells
-figures are missing, and a conversion of 16 + 16 cycles of each, read as code
-plus residue, stands in for them.
+figures are missing. A conversion of 16 + 16 cycles of each, read as code
+plus residue at 256 cycles, stands in for them (all_cells_short).
+model_agreement sets the code plus residue of a 16 + 16 cycle conversion of
+cell 7 on transistors against the model's own at the same length.
 
 ## 5 Temperature coefficients
 
-The fitted temperature coefficients of the cells are given in section 5.1
-once the model's codes over temperature are fitted.
+The temperature coefficients of the cells below are fitted to
+R(T) = R0 (1 + TC1 dT + TC2 dT^2), dT = T - 27 C, from the model's code plus
+residue at eight temperatures from -40 to 125 C, with Rref(T) from the kit's
+model in the same sweep (`make rt-fit`, scripts/fit_rt.py). The model's
+parameters come from block runs at typical process and 1.2 V at each
+temperature (`make model-sweep`, doc/model_codes_temp.txt). The last two
+columns set the fit against the kit's own resistor models, swept in ngspice
+over the same temperatures. doc/cells_rt.png shows the fitted curves.
+
+| Cell | Type  | R0 (ohm) | TC1 (ppm/K) | TC2 (ppm/K2) | TC1 less kit (ppm/K) | TC2 less kit (ppm/K2) |
+|------|-------|----------|-------------|--------------|----------------------|-----------------------|
+| 0    | rppd  |     1979 |        89.9 |        0.290 |                -0.80 |                -0.081 |
+| 1    | rppd  |     5568 |       125.8 |        0.308 |                -1.93 |                -0.077 |
+| 2    | rppd  |    10966 |       149.9 |        0.318 |                -2.20 |                -0.076 |
+| 3    | rhigh |     5113 |     -2300.7 |        2.040 |                -0.65 |                -0.060 |
+| 4    | rhigh |     7066 |     -2301.1 |        2.042 |                -1.05 |                -0.058 |
+| 5    | rhigh |    10193 |     -2301.3 |        2.042 |                -1.31 |                -0.058 |
+| 6    | rhigh |    13131 |     -2301.5 |        2.042 |                -1.49 |                -0.058 |
+| 7    | rppd  |    17975 |       157.8 |        0.321 |                -2.34 |                -0.075 |
+
+The rppd cells differ in TC1 because the kit's model gives the contacts a
+temperature coefficient of their own, and their share of the resistance
+differs from cell to cell. The fit uses the model, which
+holds no charge injection and no settling, and the kit's typical models
+only.
 
 ## 6 Area
 
@@ -117,7 +148,11 @@ area for wiring and spacing.
 | isrc                | 5,400         | estimate, 1,720 um2 of MIM (Cret, FA)   |
 | integrator          | 4,200         | estimate, 1,816 um2 of MIM              |
 | bias, ota, comparator | 1,500       | estimate                                |
-| sequencer           | pending       | OpenROAD flow                           |
+| sequencer           | 6,410         | standard cells after the OpenROAD flow  |
+
+The flow places the sequencer's 6,410 um2 of cells on a die of 159.6 x
+159.6 um (25,464 um2) at 30 % utilisation. The macro as a whole is estimated
+at about 40,000 um2 until the other blocks are drawn.
 
 ## 7 Supply current and energy
 
@@ -127,6 +162,17 @@ takes 13.2 nJ, and with the 2 us wake time 13.4 nJ per code.
 
 ## 8 Plots
 
-doc/conversion.png shows the integrator state, the force reversal and the
-decisions of one conversion of cell 7 at typical. doc/kelvin_matrix_layout.png
-shows the drawn Kelvin matrix.
+The plots below are small PNG files in doc/.
+
+| Plot                  | Content                                                                  | Run |
+|-----------------------|--------------------------------------------------------------------------|-----|
+| conversion.png        | integrator state, force reversal and decisions of cell 7 at typical      | hand run of the convert deck |
+| kickback.png          | summing node and VINT at the comparator edge, cell 4 at typical          | hand run of the convert deck |
+| model_sweep.png       | model code error against Rcell/Rref, 3277 ratios from 0.1 to 0.9          | make model-sweep |
+| cells_rt.png          | R(T)/R(27 C) of the cells, fitted curves and the model's points          | make rt-fit |
+| kelvin_matrix_layout.png | the drawn Kelvin matrix                                               | make layout |
+| ctrl_layout.png       | the routed sequencer                                                     | make flow |
+
+Over the ratio sweep the model's code errs by -0.59 to +0.40 LSB against
+256 Rcell/Rref, and no code between 26 and 230 is missing
+(doc/model_sweep.txt).

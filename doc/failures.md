@@ -367,3 +367,16 @@ its PHASE input was driven through a kit buffer (sg13g2_buf_1), as on the
 chip and as in the converter decks. It has been run at tt and at the eight
 temperatures of the model's record, at typical process, and not at ss_cold
 or ff_hot.
+
+## 25. CI time with the model bench
+
+The CI run of commit fbcdbe3 added the model bench, with a whole conversion
+of cell 7 on transistors, the three short stand-in conversions, the model's
+own row and the flow. The model bench's conversion could start only once
+the rows ahead of it had been dispatched, about 50 minutes into the run, and
+with every core shared it had used 11 CPU minutes after 25 minutes, so it
+would have ended last, near two hours into the run. The model bench now
+converts cell 7 for 16 + 16 cycles, as the offset bench does, and sets the
+code plus residue of that conversion, at 256 cycles, against the model's own
+code plus residue at the same 16 + 16 cycles. That compares the two on a
+figure finer than the integer code, and costs a sixth of the time.
