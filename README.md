@@ -89,7 +89,7 @@ tt` on the commit after fbcdbe3, which shortened the model bench's
 transistor conversion to 16 + 16 cycles (doc/failures.md, entry 25): code
 plus residue at 256 cycles of 230.72 from the model and 230.44 from the
 transistors. In the CI run of fbcdbe3 the bench still ran a whole
-conversion.
+conversion, and read 1 LSB (model 231, transistors 230).
 
 The conversions of all eight cells at typical are listed below. Three of
 them stop in ngspice with a NaN before their end (doc/failures.md, entries
@@ -223,7 +223,7 @@ the comparator after the transfer phase has opened.
 A whole conversion at typical costs about 38 CPU minutes on one core alone,
 and 55 to 65 CPU minutes with every core shared in CI. The CI run of commit
 f51bb9d took 5542 s (92 minutes) on the landing's machine. The CI run of
-commit fbcdbe3 (`bash .ci/run` on a fresh clone, 8 cores) took CI_TIME, over
+commit fbcdbe3 (`bash .ci/run` on a fresh clone, 8 cores) took 7393 s (123 minutes) and ended in SIGNOFF OPEN for lofkel and SIGNOFF PASS for kelvin_matrix, over
 the 100 minutes that CI may take, because the model bench's whole conversion
 started some 50 minutes into the run (doc/failures.md, entry 25). The
 commit after it shortens that conversion to 16 + 16 cycles, and its CI run
