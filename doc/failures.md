@@ -380,3 +380,48 @@ converts cell 7 for 16 + 16 cycles, as the offset bench does, and sets the
 code plus residue of that conversion, at 256 cycles, against the model's own
 code plus residue at the same 16 + 16 cycles. That compares the two on a
 figure finer than the integer code, and costs a sixth of the time.
+
+## 26. CI time: the runs handed out in the order of the rows
+
+The CI run of commit 783eafa, after the model bench's conversion was
+shortened (entry 25), took 6158 s (103 minutes), still over the 100 minutes
+that CI may take. signoff hands the runs of the converter's configuration to
+a pool of as many threads as -j gives, in the order of the rows, and each
+waits for one of as many slots. With -j 16 the ten whole conversions, the
+supply run and the first offset samples took the slots, and the iq run,
+whose row follows the offset samples, started only once they had all been
+handed out. It takes about 40 CPU minutes alone (12,300 time points at
+0.2 s each, with the logic as kit cells; a hand run of its deck at tt on an
+idle core), so it ended last. A model of the queue with the run times
+measured here (16 + 16 cycles of cell 0: 11.4 CPU minutes, 22,600 time
+points, 38 ms each; cell 4 with the sparse solver: 15.4 CPU minutes) put
+the sixteen-slot run about 15 % over the time in which the 8 cores would
+finish the same work with every run started at once. CI now starts them all
+at once (-j 64, make test), and the time-outs of the benches in
+signoff/lofkel.toml allow for every run sharing the cores with fifty others
+at the start. The work itself is unchanged.
+
+## 27. What the NaN stops start from
+
+To see which devices leave the rails in the step where a run stops, the
+kit's PSP103 Verilog-A source was compiled with OpenVAF into a copy that
+prints any instance whose gate, drain or bulk voltage exceeds 3 V in an
+evaluation, and the convert deck of cell 4 at tt was run with it by hand
+(outside the project; the copy is not the kit's model and its figures
+count for nothing). That copy rounds differently, and the run stopped at
+3.61 us in place of 8.86 us. In every run made with it, excursions beyond
+3 V came at every PHASE edge (all 48 edges from 3.1 to 15 us with 0.1 ns
+bridge edges, 8 to 360 device evaluations an edge, up to 108 V), and at
+the SEL edges. Each starts in the first evaluation of the step
+after the bridge edge: the kit buffer on PHASE (sg13g2_buf_1) has its
+internal node at 4.4 V or at -2.9 V, and the integrator's input inverter
+and clock generator follow, then the comparator. This has the pattern of Newton's first
+update across a fast CMOS edge, which the kit's MOS model does not limit.
+Nearly every time the next iterations bring the nodes back. In the run that
+stopped, the excursions at the edge of 3.61 us grew to 1e7 V, and the
+model returned NaN. Bridge edges of 0.1 and 0.2 ns in place of 1 ns gave
+the same excursions at the same edges, and both runs were stopped by hand
+at about 15 us with no NaN. So the bridge edges were not changed. The
+excursions begin in a kit cell, and nothing in the circuit is near those
+voltages. A whole conversion passes about 530 such edges, and a few of
+them do not recover. The all_cells row therefore stays a 'tool:' row.
