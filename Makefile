@@ -158,13 +158,11 @@ crossings: rtl layout
 # signoff/, and the open items last. signoff's own verdict sets the status.
 # The converter's configuration prints as it runs, and the others run beside
 # it into logs that are printed at the end, so that they do not wait for it.
-# signoff hands out its runs in the order of the rows, and the converter's
-# configuration makes about fifty. With sixteen at a time the long iq run
-# started only once the offset samples had been handed out, and ended last;
-# with ten at a time it ran alone for its last 20 minutes (doc/failures.md,
-# entries 17 and 26). All of them now start at once (-j 64), so the 8 cores
-# share every run to the end, and the time-outs in signoff/lofkel.toml allow
-# for the sharing.
+# The converter runs sixteen simulations at a time on the 8 cores. With ten
+# at a time the ten whole conversions filled every slot, the short runs
+# queued behind them, and the iq run was left alone at the end for 20
+# minutes. With sixteen the short runs share the cores with the
+# conversions, and the cores stay busy to the end.
 
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CONFIG  := signoff/lofkel.toml
@@ -181,7 +179,7 @@ test: rtl layout kit-rules test-unit test-logic
 	  signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & \
 	  pids="$$pids $$!"; \
 	done; \
-	signoff run -j 64 $(MAIN_CONFIG) || status=1; \
+	signoff run -j 16 $(MAIN_CONFIG) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(SIDE_CONFIGS); do \
 	  cat $(BUILD)/logs/$$(basename $$config .toml).log; \

@@ -58,8 +58,8 @@ and scripts/ctrl_spice.py).
 ## 2 Results
 
 The table below lists each row of the specification with the figure of its
-bench from `signoff run` in the CI run of commit fbcdbe3 (`bash .ci/run` on
-a fresh clone). The Kelvin matrix is simulated from its extracted netlist,
+bench from `signoff run` in the CI run of commit 8912245 (`bash .ci/run` on
+a fresh clone, SIGNOFF OPEN with only all_cells open). The Kelvin matrix is simulated from its extracted netlist,
 and every other block from its schematic with junction areas and estimated
 wire loads. Rows that are not met, or not built, are listed in
 signoff/pending, which CI prints.
@@ -77,19 +77,16 @@ signoff/pending, which CI prints.
 | off_current        | at most 100 nA  | 60.7 nA     |             |             | iq                    |
 | ota_phase_margin   | at least 55 deg | 79.4 deg    | 75.8 deg    | 75.2 deg    | ota_loop              |
 | isrc_phase_margin  | at least 55 deg | 75.4 deg    | 74.9 deg    | 76.6 deg    | isrc_loop             |
-| model_agreement    | at most 2 LSB   | +0.28 LSB, see below |     |             | model                 |
+| model_agreement    | at most 2 LSB   | +0.28 LSB   |             |             | model                 |
 | logic_bench        | 0 failures      | 0           |             |             | logic (Icarus)        |
 | logic_reset        | 0 unknown bits  | 0           |             |             | logic (Icarus)        |
 | flow_setup_slack   | at least 0 ns   | 9.40 ns     |             |             | flow (slow corner)    |
 | flow_hold_slack    | at least 0 ns   | 0.18 ns     |             |             | flow (fast corner)    |
 | flow_violations    | 0               | 0           |             |             | flow                  |
 
-model_agreement comes from `signoff sim signoff/lofkel.toml model --corner
-tt` on the commit after fbcdbe3, which shortened the model bench's
-transistor conversion to 16 + 16 cycles (doc/failures.md, entry 25): code
-plus residue at 256 cycles of 230.72 from the model and 230.44 from the
-transistors. In the CI run of fbcdbe3 the bench still ran a whole
-conversion, and read 1 LSB (model 231, transistors 230).
+model_agreement sets code plus residue at 256 cycles of a 16 + 16 cycle
+conversion of cell 7 on transistors (230.44) against the model's own at the
+same length (230.72) (doc/failures.md, entry 25).
 
 The conversions of all eight cells at typical are listed below. Three of
 them stop in ngspice with a NaN before their end (doc/failures.md, entries
@@ -139,7 +136,7 @@ The Kelvin matrix (scripts/draw_kelvin_matrix.py, `make layout`) is one row
 of Rref and the eight cells, each resistor string between its dummies inside
 its own substrate tie ring, with the switches and their drivers below it.
 The figures below come from `signoff run signoff/kelvin_matrix.toml` in the
-CI run of commit fbcdbe3 (SIGNOFF PASS).
+CI run of commit 8912245 (SIGNOFF PASS).
 
 | Figure                          | Value                              |
 |---------------------------------|------------------------------------|
@@ -158,8 +155,9 @@ the schematic.
 
 `signoff` is a required tool: it is the project's sign-off, and only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off. ngspice 45, Icarus
-Verilog, Yosys with read_slang, KLayout, Python 3 and the IHP SG13G2 kit
-under `$PDK_ROOT` are also needed. Two commands cover normal use.
+Verilog, Yosys with read_slang, KLayout, Python 3 with numpy and matplotlib
+(.ci/run installs the two from PyPI where they are missing) and the IHP
+SG13G2 kit under `$PDK_ROOT` are also needed. Two commands cover normal use.
 
 ```
 make convert    # converts cell 7 at typical and prints the code against the true ratio
@@ -220,15 +218,22 @@ the comparator after the transfer phase has opened.
 
 ## 7 Run times
 
-A whole conversion at typical costs about 38 CPU minutes on one core alone,
-and 55 to 65 CPU minutes with every core shared in CI. The CI run of commit
-f51bb9d took 5542 s (92 minutes) on the landing's machine. The CI run of
-commit fbcdbe3 (`bash .ci/run` on a fresh clone, 8 cores) took 7393 s (123 minutes) and ended in SIGNOFF OPEN for lofkel and SIGNOFF PASS for kelvin_matrix, over
-the 100 minutes that CI may take, because the model bench's whole conversion
-started some 50 minutes into the run (doc/failures.md, entry 25). The
-commit after it shortens that conversion to 16 + 16 cycles, and its CI run
-has not been made. These are benchmarks, not timed tests.
-doc/failures.md, entries 14, 17 and 25, records where the time goes.
+These are benchmarks, not timed tests. In the CI run of commit 8912245
+(`bash .ci/run` on a fresh clone, 8 cores, this machine; exit 0, SIGNOFF
+OPEN for lofkel with only all_cells open, SIGNOFF PASS for kelvin_matrix)
+a whole conversion took 3,770 to 4,420 CPU seconds (63 to 74 CPU minutes)
+with every core shared, a 16 + 16 cycle offset sample 660 CPU seconds,
+and the iq run about 2,400. On one idle core the 16 + 16 cycle conversion
+of cell 0 took 684 CPU seconds, about 38 ms for each of its 22,600 time
+points. That CI run took 7821 s (130 minutes) with every run started at
+once (-j 64). The CI run of commit 783eafa, with sixteen runs at a time,
+took 6158 s (103 minutes) on the landing's machine, and this commit is
+back at sixteen (doc/failures.md, entry 26); its own CI run has not been
+made. Both are over the 100 minutes that CI may take (ci_time in
+signoff/pending): the cores are full to the end, and the time is the
+simulation work of the locked rows, two thirds of it the ten whole
+conversions. doc/failures.md, entries 14, 17, 25 and 26, records where the
+time goes.
 
 ## 8 Documents
 

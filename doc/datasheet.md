@@ -70,10 +70,10 @@ capacitors are on it.
 
 The table below gives every row of the specification, and the project's
 own rows, with the figure of its bench from `signoff run` in the CI run of
-commit fbcdbe3 (`bash .ci/run` on a fresh clone), unless the run column
-says otherwise. The source says whether the figure comes from the
-transistors with the Kelvin matrix extracted (extracted), from schematics
-alone (schematic), from the real-number model (model), or from the logic.
+commit 8912245 (`bash .ci/run` on a fresh clone). The source says whether
+the figure comes from the transistors with the Kelvin matrix extracted
+(extracted), from schematics alone (schematic), from the real-number model
+(model), or from the logic.
 
 | Row                | Limit            | Figure                                  | Corner                | Source    | Run |
 |--------------------|------------------|-----------------------------------------|-----------------------|-----------|-----|
@@ -92,7 +92,7 @@ alone (schematic), from the real-number model (model), or from the logic.
 | isrc_phase_margin  | at least 55 deg  | 75.4 / 74.9 / 76.6 deg                  | tt / ss_cold / ff_hot | schematic | CI  |
 | kelvin_settling    | within 0.2 LSB   | -0.05 LSB (halves +0.97, -1.08)         | ss_cold               | extracted | CI  |
 | mirror_headroom    | at least 0.3 V   | 0.366 V                                 | ss_cold               | extracted | CI  |
-| model_agreement    | at most 2 LSB    | +0.28 LSB (model 230.72, transistors 230.44) | tt                    | model, extracted | signoff sim model, tt |
+| model_agreement    | at most 2 LSB    | +0.28 LSB (model 230.72, transistors 230.44) | tt                    | model, extracted | CI  |
 | model_code_error   | within 3 LSB     | -0.54 LSB (cell 6)                      | tt                    | model     | CI  |
 | logic_bench        | 0 failures       | 0                                       |                       | logic     | CI  |
 | logic_reset        | 0 unknown bits   | 0                                       |                       | logic     | CI  |

@@ -381,25 +381,43 @@ code plus residue of that conversion, at 256 cycles, against the model's own
 code plus residue at the same 16 + 16 cycles. That compares the two on a
 figure finer than the integer code, and costs a sixth of the time.
 
-## 26. CI time: the runs handed out in the order of the rows
+## 26. CI time: every run started at once
 
 The CI run of commit 783eafa, after the model bench's conversion was
-shortened (entry 25), took 6158 s (103 minutes), still over the 100 minutes
-that CI may take. signoff hands the runs of the converter's configuration to
-a pool of as many threads as -j gives, in the order of the rows, and each
-waits for one of as many slots. With -j 16 the ten whole conversions, the
-supply run and the first offset samples took the slots, and the iq run,
-whose row follows the offset samples, started only once they had all been
-handed out. It takes about 40 CPU minutes alone (12,300 time points at
-0.2 s each, with the logic as kit cells; a hand run of its deck at tt on an
-idle core), so it ended last. A model of the queue with the run times
-measured here (16 + 16 cycles of cell 0: 11.4 CPU minutes, 22,600 time
-points, 38 ms each; cell 4 with the sparse solver: 15.4 CPU minutes) put
-the sixteen-slot run about 15 % over the time in which the 8 cores would
-finish the same work with every run started at once. CI now starts them all
-at once (-j 64, make test), and the time-outs of the benches in
-signoff/lofkel.toml allow for every run sharing the cores with fifty others
-at the start. The work itself is unchanged.
+shortened (entry 25), took 6158 s (103 minutes) on the landing's machine,
+still over the 100 minutes that CI may take. signoff hands the runs of the
+converter's configuration to as many threads as -j gives, in the order of
+the rows, and the iq run, whose row follows the sixteen offset samples,
+starts late. It takes about 40 CPU minutes alone (12,300 time points at
+0.2 s each with the logic as kit cells; a hand run of its deck at tt on an
+idle core). A model of the queue with the run times measured here
+(16 + 16 cycles of cell 0: 684 CPU s, 22,600 time points at 38 ms each)
+put the sixteen-slot run about 15 % over the time in which the 8 cores
+would finish the same work with every run started at once.
+
+Commit 8912245 therefore started every run at once (-j 64) and raised the
+time-outs of the benches. Its CI run (`bash .ci/run` on a fresh clone,
+8 cores, this machine) ended with exit 0 in 7821 s (130 minutes): 7516 s
+for the spec rows, 251 s for the planted faults, which signoff runs only
+after them, and the rest for the build and tests. The load stayed at or
+above 8 until about 110 minutes into the run. Sampled every 30 s from 49
+minutes into the run, when the runs that ended early (cell 4, the short
+benches, the model's block runs and the flow) had gone, the runs still
+going used about 54,600 CPU s: 35,200 for nine whole conversions (3,770
+to 4,420 CPU s each for those that ended), 10,550 for the sixteen offset
+samples (660 CPU s each, no more than on an idle core), 2,600 for the
+three stand-in conversions, 2,400 for iq, 1,400 for supply, 1,260 for
+settling and 660 for the model bench's conversion. So starting every run
+at once did not shorten CI here: the time is the simulation work of the
+locked rows, of which the whole conversions take two thirds and the two
+that stop late (cells 0 and 5) a tenth. The whole conversions took more
+CPU each than the 57 to 62 CPU minutes (3,420 to 3,720 s) of entry 17,
+with sixteen at a time, so -j 16 is back, and the time-outs are as before.
+That is the setting of the landing's run of 783eafa; a CI run of this
+commit has not been made here. CI stays over its 100 minutes (ci_time in
+signoff/pending): the run time is the circuit's (entries 14, 17 and 27),
+and what would shorten it is fewer time points or fewer devices a
+conversion, which this commit does not change.
 
 ## 27. What the NaN stops start from
 
