@@ -59,10 +59,10 @@ and scripts/ctrl_spice.py).
 
 The table below lists each row of the specification with the figure of its
 bench from `signoff run` in the CI run of commit 8912245 (`bash .ci/run` on
-a fresh clone, SIGNOFF OPEN with only all_cells open). The Kelvin matrix is simulated from its extracted netlist,
-and every other block from its schematic with junction areas and estimated
-wire loads. Rows that are not met, or not built, are listed in
-signoff/pending, which CI prints.
+a fresh clone, SIGNOFF OPEN with only all_cells open). The Kelvin matrix is
+simulated from its extracted netlist, and every other block from its
+schematic with junction areas and estimated wire loads. Rows that are not
+met, or not built, are listed in signoff/pending, which CI prints.
 
 | Row                | Limit           | tt          | ss_cold     | ff_hot      | Bench                 |
 |--------------------|-----------------|-------------|-------------|-------------|-----------------------|
@@ -230,7 +230,8 @@ once (-j 64). The CI run of commit 783eafa, with sixteen runs at a time,
 took 6158 s (103 minutes) on the landing's machine, and this commit is
 back at sixteen (doc/failures.md, entry 26); its own CI run has not been
 made. Both are over the 100 minutes that CI may take (ci_time in
-signoff/pending): the cores are full to the end, and the time is the
+signoff/pending): in the run of 8912245 the cores were full to the end,
+and the time is the
 simulation work of the locked rows, two thirds of it the ten whole
 conversions. doc/failures.md, entries 14, 17, 25 and 26, records where the
 time goes.
