@@ -111,8 +111,7 @@ vdcofs vdcm   vx     {vofs}
 .param ns97=0 ns98=0 ns99=0 ns100=0 ns101=0 ns102=0 ns103=0 ns104=0
 .param ns105=0 ns106=0 ns107=0 ns108=0 ns109=0 ns110=0 ns111=0 ns112=0
 .param ns113=0 ns114=0 ns115=0 ns116=0 ns117=0 ns118=0 ns119=0 ns120=0
-.param ns121=0 ns122=0 ns123=0 ns124=0 ns125=0 ns126=0 ns127=0 ns128=0
-.param ns129=0 ns130=0 ns131=0 ns132=0 ns133=0 ns134=0
+.param ns121=0 ns122=0 ns123=0 ns124=0 ns125=0 ns126=0
 .nodeset v(en)={ns1} v(xbias.enb)={ns2} v(xbias.ngate)={ns3}
 .nodeset v(xbias.pgate)={ns4} v(xbias.nsrc)={ns5} v(xbias.sense)={ns6}
 .nodeset v(xbias.kickp)={ns7} v(xbias.kick)={ns8} v(xbias.kickb)={ns9}
@@ -121,43 +120,40 @@ vdcofs vdcm   vx     {vofs}
 .nodeset v(preset)={ns16} v(swap)={ns17} v(b)={ns18}
 .nodeset v(st)={ns19} v(sb)={ns20} v(rsa)={ns21}
 .nodeset v(rsb)={ns22} v(rsm)={ns23} v(xint.phn)={ns24}
-.nodeset v(xint.ph)={ns25} v(xint.enb)={ns26} v(xint.intn)={ns27}
-.nodeset v(xint.intb)={ns28} v(xint.pren)={ns29} v(xint.prb)={ns30}
-.nodeset v(xint.rstn)={ns31} v(xint.swn)={ns32} v(xint.swb)={ns33}
-.nodeset v(xint.bdn)={ns34} v(xint.xnor1.n1)={ns35} v(xint.p2d)={ns36}
-.nodeset v(xint.p1en)={ns37} v(xint.p1eb)={ns38} v(xint.p1e)={ns39}
-.nodeset v(xint.xdl1a.n1)={ns40} v(xint.p1)={ns41} v(xint.xdl1b.n1)={ns42}
-.nodeset v(xint.p1d)={ns43} v(xint.xnor2.n1)={ns44} v(xint.p2en)={ns45}
-.nodeset v(xint.p2eb)={ns46} v(xint.p2e)={ns47} v(xint.xdl2a.n1)={ns48}
-.nodeset v(xint.p2)={ns49} v(xint.xdl2b.n1)={ns50} v(xint.xfire.n1)={ns51}
-.nodeset v(fire)={ns52} v(xint.stenn)={ns53} v(xint.xest.n1)={ns54}
-.nodeset v(xint.sten)={ns55} v(xint.xesb.n1)={ns56} v(xint.sbenn)={ns57}
-.nodeset v(xint.xesb.n2)={ns58} v(xint.xesb.n3)={ns59} v(xint.sben)={ns60}
-.nodeset v(xint.bpr)={ns61} v(xint.xebp.n1)={ns62} v(xint.nbp)={ns63}
-.nodeset v(xint.xersb.n1)={ns64} v(xint.rsbenn)={ns65} v(xint.xersb.n2)={ns66}
-.nodeset v(xint.xersb.n3)={ns67} v(xint.rsben)={ns68} v(xint.rsmenn)={ns69}
-.nodeset v(xint.xersm.n1)={ns70} v(xint.rsmen)={ns71} v(xint.rsaenn)={ns72}
-.nodeset v(xint.xersa.n1)={ns73} v(xint.rsaen)={ns74} v(xint.ipr)={ns75}
-.nodeset v(xint.xeip.n1)={ns76} v(xint.topxn)={ns77} v(xint.xetx.n1)={ns78}
-.nodeset v(xint.topx)={ns79} v(xint.xerst.n1)={ns80} v(xint.rsten)={ns81}
-.nodeset v(xint.xeswa.n1)={ns82} v(xint.swa)={ns83} v(xint.swcd)={ns84}
-.nodeset v(xint.xeswc.n1)={ns85} v(xint.swc)={ns86} v(xint.swad)={ns87}
-.nodeset v(xint.xdswa.n1)={ns88} v(xint.xdswc.n1)={ns89} v(xint.topa)={ns90}
-.nodeset v(xint.bota)={ns91} v(xint.topb)={ns92} v(xint.botb)={ns93}
-.nodeset v(xint.ci1)={ns94} v(xint.ci2)={ns95} v(xint.inbus)={ns96}
-.nodeset v(xint.refbus)={ns97} v(vcm)={ns98} v(vx)={ns99}
-.nodeset v(vint)={ns100} v(xint.vctop)={ns101} v(xint.vc1)={ns102}
-.nodeset v(xint.vc2)={ns103} v(xint.vc3)={ns104} v(xint.vc4)={ns105}
-.nodeset v(xint.vc6)={ns106} v(xint.vcctop)={ns107} v(xint.vcc1)={ns108}
-.nodeset v(xint.vcc2)={ns109} v(xint.vcc3)={ns110} v(xint.vcc4)={ns111}
-.nodeset v(vcmc)={ns112} v(xint.vcc6)={ns113} v(xota.enb)={ns114}
-.nodeset v(xota.enbuf)={ns115} v(xota.tail)={ns116} v(xota.nb)={ns117}
-.nodeset v(xota.vcn)={ns118} v(xota.f1)={ns119} v(xota.f2)={ns120}
-.nodeset v(xota.d1)={ns121} v(xota.out1)={ns122} v(out)={ns123}
-.nodeset v(xcmp.firen)={ns124} v(xcmp.tail)={ns125} v(xcmp.dn)={ns126}
-.nodeset v(xcmp.dp)={ns127} v(xcmp.outn)={ns128} v(xcmp.outp)={ns129}
-.nodeset v(xcmp.q)={ns130} v(xcmp.qb)={ns131} v(xcmp.dbuf)={ns132}
-.nodeset v(dout)={ns133} v(vdcm)={ns134}
+.nodeset v(xint.enb)={ns25} v(xint.intn)={ns26} v(xint.intb)={ns27}
+.nodeset v(xint.pren)={ns28} v(xint.prb)={ns29} v(xint.rstn)={ns30}
+.nodeset v(xint.swn)={ns31} v(xint.swb)={ns32} v(xint.bdn)={ns33}
+.nodeset v(xint.xnor1.n1)={ns34} v(xint.p1eb)={ns35} v(xint.p1e)={ns36}
+.nodeset v(xint.xdl1a.n1)={ns37} v(xint.p1)={ns38} v(xint.xnor2.n1)={ns39}
+.nodeset v(xint.p2e)={ns40} v(xint.xdl2a.n1)={ns41} v(xint.p2)={ns42}
+.nodeset v(xint.xfire.n1)={ns43} v(fire)={ns44} v(xint.stenn)={ns45}
+.nodeset v(xint.xest.n1)={ns46} v(xint.sten)={ns47} v(xint.xesb.n1)={ns48}
+.nodeset v(xint.sbenn)={ns49} v(xint.xesb.n2)={ns50} v(xint.xesb.n3)={ns51}
+.nodeset v(xint.sben)={ns52} v(xint.bpr)={ns53} v(xint.xebp.n1)={ns54}
+.nodeset v(xint.nbp)={ns55} v(xint.xersb.n1)={ns56} v(xint.rsbenn)={ns57}
+.nodeset v(xint.xersb.n2)={ns58} v(xint.xersb.n3)={ns59} v(xint.rsben)={ns60}
+.nodeset v(xint.rsmenn)={ns61} v(xint.xersm.n1)={ns62} v(xint.rsmen)={ns63}
+.nodeset v(xint.rsaenn)={ns64} v(xint.xersa.n1)={ns65} v(xint.rsaen)={ns66}
+.nodeset v(xint.ipr)={ns67} v(xint.xeip.n1)={ns68} v(xint.topxn)={ns69}
+.nodeset v(xint.xetx.n1)={ns70} v(xint.topx)={ns71} v(xint.xerst.n1)={ns72}
+.nodeset v(xint.rsten)={ns73} v(xint.xeswa.n1)={ns74} v(xint.swa)={ns75}
+.nodeset v(xint.swcd)={ns76} v(xint.xeswc.n1)={ns77} v(xint.swc)={ns78}
+.nodeset v(xint.swad)={ns79} v(xint.xdswa.n1)={ns80} v(xint.xdswc.n1)={ns81}
+.nodeset v(xint.topa)={ns82} v(xint.bota)={ns83} v(xint.topb)={ns84}
+.nodeset v(xint.botb)={ns85} v(xint.ci1)={ns86} v(xint.ci2)={ns87}
+.nodeset v(xint.inbus)={ns88} v(xint.refbus)={ns89} v(vcm)={ns90}
+.nodeset v(vx)={ns91} v(vint)={ns92} v(xint.vctop)={ns93}
+.nodeset v(xint.vc1)={ns94} v(xint.vc2)={ns95} v(xint.vc3)={ns96}
+.nodeset v(xint.vc4)={ns97} v(xint.vc6)={ns98} v(xint.vcctop)={ns99}
+.nodeset v(xint.vcc1)={ns100} v(xint.vcc2)={ns101} v(xint.vcc3)={ns102}
+.nodeset v(xint.vcc4)={ns103} v(vcmc)={ns104} v(xint.vcc6)={ns105}
+.nodeset v(xota.enb)={ns106} v(xota.enbuf)={ns107} v(xota.tail)={ns108}
+.nodeset v(xota.nb)={ns109} v(xota.vcn)={ns110} v(xota.f1)={ns111}
+.nodeset v(xota.f2)={ns112} v(xota.d1)={ns113} v(xota.out1)={ns114}
+.nodeset v(out)={ns115} v(xcmp.firen)={ns116} v(xcmp.tail)={ns117}
+.nodeset v(xcmp.dn)={ns118} v(xcmp.dp)={ns119} v(xcmp.outn)={ns120}
+.nodeset v(xcmp.outp)={ns121} v(xcmp.q)={ns122} v(xcmp.qb)={ns123}
+.nodeset v(xcmp.dbuf)={ns124} v(dout)={ns125} v(vdcm)={ns126}
 
 .control
 set num_threads=1
@@ -183,29 +179,28 @@ set nsnodes = ( en xbias.enb xbias.ngate xbias.pgate xbias.nsrc )
 set nsnodes = ( $nsnodes xbias.sense xbias.kickp xbias.kick xbias.kickb xbias.kickb2 )
 set nsnodes = ( $nsnodes ib ibisrc phase rst int )
 set nsnodes = ( $nsnodes preset swap b st sb )
-set nsnodes = ( $nsnodes rsa rsb rsm xint.phn xint.ph )
-set nsnodes = ( $nsnodes xint.enb xint.intn xint.intb xint.pren xint.prb )
-set nsnodes = ( $nsnodes xint.rstn xint.swn xint.swb xint.bdn xint.xnor1.n1 )
-set nsnodes = ( $nsnodes xint.p2d xint.p1en xint.p1eb xint.p1e xint.xdl1a.n1 )
-set nsnodes = ( $nsnodes xint.p1 xint.xdl1b.n1 xint.p1d xint.xnor2.n1 xint.p2en )
-set nsnodes = ( $nsnodes xint.p2eb xint.p2e xint.xdl2a.n1 xint.p2 xint.xdl2b.n1 )
-set nsnodes = ( $nsnodes xint.xfire.n1 fire xint.stenn xint.xest.n1 xint.sten )
-set nsnodes = ( $nsnodes xint.xesb.n1 xint.sbenn xint.xesb.n2 xint.xesb.n3 xint.sben )
-set nsnodes = ( $nsnodes xint.bpr xint.xebp.n1 xint.nbp xint.xersb.n1 xint.rsbenn )
-set nsnodes = ( $nsnodes xint.xersb.n2 xint.xersb.n3 xint.rsben xint.rsmenn xint.xersm.n1 )
-set nsnodes = ( $nsnodes xint.rsmen xint.rsaenn xint.xersa.n1 xint.rsaen xint.ipr )
-set nsnodes = ( $nsnodes xint.xeip.n1 xint.topxn xint.xetx.n1 xint.topx xint.xerst.n1 )
-set nsnodes = ( $nsnodes xint.rsten xint.xeswa.n1 xint.swa xint.swcd xint.xeswc.n1 )
-set nsnodes = ( $nsnodes xint.swc xint.swad xint.xdswa.n1 xint.xdswc.n1 xint.topa )
-set nsnodes = ( $nsnodes xint.bota xint.topb xint.botb xint.ci1 xint.ci2 )
-set nsnodes = ( $nsnodes xint.inbus xint.refbus vcm vx vint )
-set nsnodes = ( $nsnodes xint.vctop xint.vc1 xint.vc2 xint.vc3 xint.vc4 )
-set nsnodes = ( $nsnodes xint.vc6 xint.vcctop xint.vcc1 xint.vcc2 xint.vcc3 )
-set nsnodes = ( $nsnodes xint.vcc4 vcmc xint.vcc6 xota.enb xota.enbuf )
-set nsnodes = ( $nsnodes xota.tail xota.nb xota.vcn xota.f1 xota.f2 )
-set nsnodes = ( $nsnodes xota.d1 xota.out1 out xcmp.firen xcmp.tail )
-set nsnodes = ( $nsnodes xcmp.dn xcmp.dp xcmp.outn xcmp.outp xcmp.q )
-set nsnodes = ( $nsnodes xcmp.qb xcmp.dbuf dout vdcm )
+set nsnodes = ( $nsnodes rsa rsb rsm xint.phn xint.enb )
+set nsnodes = ( $nsnodes xint.intn xint.intb xint.pren xint.prb xint.rstn )
+set nsnodes = ( $nsnodes xint.swn xint.swb xint.bdn xint.xnor1.n1 xint.p1eb )
+set nsnodes = ( $nsnodes xint.p1e xint.xdl1a.n1 xint.p1 xint.xnor2.n1 xint.p2e )
+set nsnodes = ( $nsnodes xint.xdl2a.n1 xint.p2 xint.xfire.n1 fire xint.stenn )
+set nsnodes = ( $nsnodes xint.xest.n1 xint.sten xint.xesb.n1 xint.sbenn xint.xesb.n2 )
+set nsnodes = ( $nsnodes xint.xesb.n3 xint.sben xint.bpr xint.xebp.n1 xint.nbp )
+set nsnodes = ( $nsnodes xint.xersb.n1 xint.rsbenn xint.xersb.n2 xint.xersb.n3 xint.rsben )
+set nsnodes = ( $nsnodes xint.rsmenn xint.xersm.n1 xint.rsmen xint.rsaenn xint.xersa.n1 )
+set nsnodes = ( $nsnodes xint.rsaen xint.ipr xint.xeip.n1 xint.topxn xint.xetx.n1 )
+set nsnodes = ( $nsnodes xint.topx xint.xerst.n1 xint.rsten xint.xeswa.n1 xint.swa )
+set nsnodes = ( $nsnodes xint.swcd xint.xeswc.n1 xint.swc xint.swad xint.xdswa.n1 )
+set nsnodes = ( $nsnodes xint.xdswc.n1 xint.topa xint.bota xint.topb xint.botb )
+set nsnodes = ( $nsnodes xint.ci1 xint.ci2 xint.inbus xint.refbus vcm )
+set nsnodes = ( $nsnodes vx vint xint.vctop xint.vc1 xint.vc2 )
+set nsnodes = ( $nsnodes xint.vc3 xint.vc4 xint.vc6 xint.vcctop xint.vcc1 )
+set nsnodes = ( $nsnodes xint.vcc2 xint.vcc3 xint.vcc4 vcmc xint.vcc6 )
+set nsnodes = ( $nsnodes xota.enb xota.enbuf xota.tail xota.nb xota.vcn )
+set nsnodes = ( $nsnodes xota.f1 xota.f2 xota.d1 xota.out1 out )
+set nsnodes = ( $nsnodes xcmp.firen xcmp.tail xcmp.dn xcmp.dp xcmp.outn )
+set nsnodes = ( $nsnodes xcmp.outp xcmp.q xcmp.qb xcmp.dbuf dout )
+set nsnodes = ( $nsnodes vdcm )
 
 foreach icfg 1 2 3
   foreach ofs -0.15 0 0.15

@@ -77,7 +77,6 @@ xmp A OFF B VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68
 
 * Input buffers
 xbph1  VDD VSS PHASE  phn    integ_inv
-xbph2  VDD VSS phn    ph     integ_inv
 xben1  VDD VSS EN     enb    integ_inv
 xbint1 VDD VSS INT    intn   integ_inv
 xbint2 VDD VSS intn   intb   integ_inv
@@ -91,25 +90,28 @@ xbb1   VDD VSS B      bdn    integ_inv
 * ------------------------------------------------------------------------------
 * Clock generator
 * ------------------------------------------------------------------------------
-* Each side starts only after the other's late phase, delayed once more, has
-* fallen. The early phase drives the top plates and ends two gates before
-* the late phase, which drives the bottom plates. Every interval is a few
-* gate delays (top plates open four gates before the bottom plates, and
-* close five after the other side's bottom plates open), so that all
-* transitions of a PHASE edge fall within one burst of time steps. Delays
-* of 3 ns each gave three bursts an edge and cost a quarter of the time
-* points of a conversion.
+* Each side starts only after the other's late phase has fallen. The early
+* phase, the NOR's own output, drives the top plates; the late phase follows
+* two gates later and drives the bottom plates through their enables, so the
+* top plates open four gates before the bottom plates. The bottom plates of
+* the two sides are three gates apart at either edge. The closest interval
+* is at the falling edge of PHASE: the summing-node switches of phase 2 open
+* one NOR delay before the VCM switches of phase 1 close, because the late
+* phase 2 that frees the NOR of phase 1 passes as many gates as the enable
+* of those switches. PHASE drives the NOR of phase 1 directly.
+* A simulator takes about eight time steps for each gate that switches in
+* turn after a PHASE edge, and these edges make most of the time points of a
+* conversion, so the generator has no gate that no interval needs. With two
+* more inverter pairs in the feedback, a buffer pair on each early phase and
+* a second input inverter, the first 9 us of a conversion took 18 % more
+* Newton iterations (doc/failures.md, entry 28). Delays of 3 ns each gave
+* three bursts an edge and cost a quarter of the time points of a conversion.
 
-xnor1  VDD VSS p2d    ph     p1en   integ_nor2
-xbuf1a VDD VSS p1en   p1eb   integ_inv
-xbuf1b VDD VSS p1eb   p1e    integ_inv
+xnor1  VDD VSS p2     PHASE  p1e    integ_nor2
 xdl1a  VDD VSS p1e    p1     integ_buf
-xdl1b  VDD VSS p1     p1d    integ_buf
-xnor2  VDD VSS p1d    phn    p2en   integ_nor2
-xbuf2a VDD VSS p2en   p2eb   integ_inv
-xbuf2b VDD VSS p2eb   p2e    integ_inv
+xnor2  VDD VSS p1     phn    p2e    integ_nor2
 xdl2a  VDD VSS p2e    p2     integ_buf
-xdl2b  VDD VSS p2     p2d    integ_buf
+xbuf1a VDD VSS p1e    p1eb   integ_inv
 
 * Comparator strobe
 * FIRE rises only after phase 2 and its early phase have opened, so the
