@@ -46,24 +46,20 @@ actrl [clk_d en_d start_d addr0_d addr1_d addr2_d rdy_d dout_d]
 * three times the 10 to 90 % edge of the kit buffer that follows (0.06 ns on
 * PHASE at tt). With 1 ns edges ngspice took about ten time steps up each
 * ramp before the buffer moved, and the first 9 us of a conversion took
-* 3.7 % more Newton iterations (doc/failures.md, entry 28). Every output that moves within a
-* conversion and reaches an analog block then passes a kit buffer, as it
-* will on the chip, so each block's own input buffer sees a kit cell and
-* never a bridge. Runs where the bridges drove the blocks directly stopped in
+* 3.7 % more Newton iterations (doc/failures.md, entry 28). Every output
+* that reaches an analog block then passes a kit buffer, as it will on the
+* chip, so each block's own input buffer sees a kit cell and never a
+* bridge. Runs where the bridges drove the blocks directly stopped in
 * ngspice with a NaN in the comparator after a PHASE edge (doc/failures.md,
-* entry 13). SEL0 to SEL7 move only as a conversion starts and ends, so their
-* bridges drive the matrix directly: the eight kit buffers that the chip has
-* there hold still through a conversion, yet cost 32 of the about 530
-* transistors evaluated in every Newton iteration. CODE and VALID feed only
-* the measurement and stay direct.
+* entry 13). CODE and VALID feed only the measurement and stay direct.
 
 aoutputs [phase_d rst_d preset_d int_d swap_d rev_d b_d
 + sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d sel7_d
 + code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d valid_d]
 + [%vd(phase_a VSS) %vd(rst_a VSS) %vd(preset_a VSS) %vd(int_a VSS) %vd(swap_a VSS)
 + %vd(rev_a VSS) %vd(b_a VSS)
-+ %vd(SEL0 VSS) %vd(SEL1 VSS) %vd(SEL2 VSS) %vd(SEL3 VSS)
-+ %vd(SEL4 VSS) %vd(SEL5 VSS) %vd(SEL6 VSS) %vd(SEL7 VSS)
++ %vd(sel0_a VSS) %vd(sel1_a VSS) %vd(sel2_a VSS) %vd(sel3_a VSS)
++ %vd(sel4_a VSS) %vd(sel5_a VSS) %vd(sel6_a VSS) %vd(sel7_a VSS)
 + %vd(CODE0 VSS) %vd(CODE1 VSS) %vd(CODE2 VSS) %vd(CODE3 VSS)
 + %vd(CODE4 VSS) %vd(CODE5 VSS) %vd(CODE6 VSS) %vd(CODE7 VSS) %vd(VALID VSS)]
 + ctrl_out
@@ -82,5 +78,13 @@ xbint    INT    int_a    VDD VSS sg13g2_buf_1
 xbswap   SWAP   swap_a   VDD VSS sg13g2_buf_1
 xbrev    REV    rev_a    VDD VSS sg13g2_buf_1
 xbb      B      b_a      VDD VSS sg13g2_buf_1
+xbsel0   SEL0   sel0_a   VDD VSS sg13g2_buf_1
+xbsel1   SEL1   sel1_a   VDD VSS sg13g2_buf_1
+xbsel2   SEL2   sel2_a   VDD VSS sg13g2_buf_1
+xbsel3   SEL3   sel3_a   VDD VSS sg13g2_buf_1
+xbsel4   SEL4   sel4_a   VDD VSS sg13g2_buf_1
+xbsel5   SEL5   sel5_a   VDD VSS sg13g2_buf_1
+xbsel6   SEL6   sel6_a   VDD VSS sg13g2_buf_1
+xbsel7   SEL7   sel7_a   VDD VSS sg13g2_buf_1
 
 .ends ctrl_cosim

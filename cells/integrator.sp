@@ -98,7 +98,9 @@ xbb1   VDD VSS B      bdn    integ_inv
 * is at the falling edge of PHASE: the summing-node switches of phase 2 open
 * one NOR delay before the VCM switches of phase 1 close, because the late
 * phase 2 that frees the NOR of phase 1 passes as many gates as the enable
-* of those switches. PHASE drives the NOR of phase 1 directly.
+* of those switches. Both of those switches join a top plate to a node that
+* the OTA holds within millivolts of VCM, so even an overlap there would move
+* little charge. PHASE drives the NOR of phase 1 directly.
 * A simulator takes about eight time steps for each gate that switches in
 * turn after a PHASE edge, and these edges make most of the time points of a
 * conversion, so the generator has no gate that no interval needs. With two

@@ -449,16 +449,15 @@ them do not recover. The all_cells row therefore stays a 'tool:' row.
 The CI run of commit f8ab765 did not end within the 7200 s that the
 landing gives CI. To see where a conversion spends its time points, the
 convert deck of cell 7 at tt, as signoff built it in the CI run of 8912245,
-was run by hand to 9 us with every node saved from 6.5 us (one thread,
-four such runs side by side on this machine). From 7 to 9 us it took 2173
-time points, 543 a cycle. Each PHASE edge took about 180 of them within
-2 ns, at steps of 5 to 10 ps: the bridge ramp and the kit buffer on PHASE,
-then some 16 gates of the integrator's clock generator and switch enables
-that switch one after another, each taking about eight steps, and the
-comparator. Each CLK edge took about 11 and the quiet stretches about 50 a
-cycle. ngspice takes steps of a few ps across each gate edge whatever the
-gate's delay, so the number of gates that switch in turn, not their speed,
-sets the time points.
+was run by hand to 9 us with every node saved from 6.5 us (one thread).
+From 7 to 9 us it took 2173 time points, 543 a cycle. Each PHASE edge took
+about 180 of them within 2 ns, at steps of 5 to 10 ps: the bridge ramp and
+the kit buffer on PHASE, then some 16 gates of the integrator's clock
+generator and switch enables that switch one after another, each taking
+about eight steps, and the comparator. Each CLK edge took about 11 and the
+quiet stretches about 50 a cycle. ngspice takes steps of a few ps across
+each gate edge whatever the gate's delay, so the number of gates that
+switch in turn, not their speed, sets the time points.
 
 The clock generator therefore lost every gate that no interval needs: the
 second input inverter (PHASE drives the NOR of phase 1 directly), the
@@ -466,16 +465,19 @@ buffer pair on each early phase (the NOR's output drives the top plates)
 and the inverter pair that delayed each late phase once more before the
 other side's NOR. The intervals that remain are in cells/integrator.sp;
 the closest is one NOR delay between the summing-node switches of phase 2
-opening and the VCM switches of phase 1 closing, which is the order that
-matters there, and the bottom plates of the two sides stay three gates
-apart. In the same 9 us window this took the Newton iterations from 35,360
-to 30,069 and the CPU time from 173.7 to 142.5 s. Two changes to the
-logic's stand-in in the decks (cells/ctrl_cosim.sp) followed: the bridges
-of the logic's outputs have 0.2 ns edges in place of 1 ns, about three
-times the 0.06 ns edge of the kit buffer after them, and SEL0 to SEL7,
-which move only as a conversion starts and ends, are driven by their
-bridges without the eight kit buffers, which entry 17 found to change no
-iteration count but which cost 32 of the about 530 transistors evaluated
-in each. Together: 28,705 iterations and 126.9 s, 27 % less CPU than the
-first run (all four runs side by side). A 20 ns maximum step saved another
-1 % of the iterations and was left out, as in entry 17.
+opening and the VCM switches of phase 1 closing, two switches that join a
+top plate to nodes within millivolts of each other, and the bottom plates
+of the two sides stay three gates apart. In the same 9 us window this took
+the Newton iterations from 35,360 to 30,069. The bridges of the logic's
+outputs (cells/ctrl_cosim.sp) then got 0.2 ns edges in place of 1 ns,
+about three times the 0.06 ns edge of the kit buffer after them, which took
+them to 29,005, 18 % fewer than before. The CPU time of an iteration did
+not change (5.7 ms in runs made side by side with the cores full).
+
+Three more measures were tried in the same window and left out. SEL0 to
+SEL7 driven by their bridges without the eight kit buffers gave the same
+iterations and 6 % less CPU, but the architecture has every output of the
+logic reach its analog block through a kit buffer, as on the chip. A 20 ns
+maximum step saved 1 % of the iterations, as in entry 17. FIRE taken from
+the late phase 2, so that the comparator fires two gates sooner, gave
+28,986 iterations against 29,005.
