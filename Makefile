@@ -158,11 +158,17 @@ crossings: rtl layout
 # signoff/, and the open items last. signoff's own verdict sets the status.
 # The converter's configuration prints as it runs, and the others run beside
 # it into logs that are printed at the end, so that they do not wait for it.
-# The converter runs sixteen simulations at a time on the 8 cores. With ten
+# The converter runs twenty simulations at a time on the 8 cores. With ten
 # at a time the ten whole conversions filled every slot, the short runs
 # queued behind them, and the iq run was left alone at the end for 20
 # minutes. With sixteen the short runs share the cores with the
-# conversions, and the cores stay busy to the end.
+# conversions, and the cores stay busy to the end. After the clock
+# generator of doc/failures.md, entry 28, made each conversion cheaper, a
+# model of the queue (the runs in the order of the rows, each run's CPU time
+# from the CI run of 8912245 scaled by entry 28, the cores shared evenly,
+# 0.4 % more CPU a run for each run beyond eight) put twenty at a time 7 %
+# ahead of sixteen, because the iq run, whose row comes late, then starts
+# sooner; sixty-four at a time matched the measured 7516 s of that run.
 
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CONFIG  := signoff/lofkel.toml
@@ -179,7 +185,7 @@ test: rtl layout kit-rules test-unit test-logic
 	  signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & \
 	  pids="$$pids $$!"; \
 	done; \
-	signoff run -j 16 $(MAIN_CONFIG) || status=1; \
+	signoff run -j 20 $(MAIN_CONFIG) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(SIDE_CONFIGS); do \
 	  cat $(BUILD)/logs/$$(basename $$config .toml).log; \
