@@ -42,16 +42,12 @@ actrl [clk_d en_d start_d addr0_d addr1_d addr2_d rdy_d dout_d]
 * ------------------------------------------------------------------------------
 * Output bridges
 * ------------------------------------------------------------------------------
-* Edges of 0.2 ns stand in for the output of the last logic cell, about
-* three times the 10 to 90 % edge of the kit buffer that follows (0.06 ns on
-* PHASE at tt). With 1 ns edges ngspice took about ten time steps up each
-* ramp before the buffer moved, and the first 9 us of a conversion took
-* 3.7 % more Newton iterations (doc/failures.md, entry 28). Every output
+* Edges of 1 ns stand in for the output of the last logic cell. Every output
 * that reaches an analog block then passes a kit buffer, as it will on the
-* chip, so each block's own input buffer sees a kit cell and never a
-* bridge. Runs where the bridges drove the blocks directly stopped in
-* ngspice with a NaN in the comparator after a PHASE edge (doc/failures.md,
-* entry 13). CODE and VALID feed only the measurement and stay direct.
+* chip, so each block's own input buffer sees a kit cell and never a bridge.
+* Runs where the bridges drove the blocks directly stopped in ngspice with a
+* NaN in the comparator after a PHASE edge (doc/failures.md, entry 13). CODE
+* and VALID feed only the measurement and stay direct.
 
 aoutputs [phase_d rst_d preset_d int_d swap_d rev_d b_d
 + sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d sel7_d
@@ -65,7 +61,7 @@ aoutputs [phase_d rst_d preset_d int_d swap_d rev_d b_d
 + ctrl_out
 
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
-+ t_rise=0.2n t_fall=0.2n
++ t_rise=1n t_fall=1n
 
 * ------------------------------------------------------------------------------
 * Output buffers

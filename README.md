@@ -121,9 +121,10 @@ CB drawn at half the area of CA (model_code_error), the sequencer's step
 register left out of its reset (logic_reset), and, in the matrix's own
 configuration, a sense wire landed on its cell's force track (LVS).
 
-doc/conversion.png shows cell 7 at typical, from a hand run of this
-circuit before the bias change of doc/failures.md, entry 17, which acts
-only at start-up. The force current reverses after 128 cycles, the
+doc/conversion.png shows cell 7 at typical, from a hand run of the circuit
+before the bias change of doc/failures.md, entry 17, which acts only at
+start-up, and before the clock generator of entry 28; it was not made
+again. The force current reverses after 128 cycles, the
 integrator state is negated, VINT stays within VCM +- 0.15 V apart from the
 spikes at the phase edges, and B follows the comparator decisions,
 inverted in the second half. doc/crossings.md holds the short benches at

@@ -166,12 +166,17 @@ The plots below are small PNG files in doc/.
 
 | Plot                  | Content                                                                  | Run |
 |-----------------------|--------------------------------------------------------------------------|-----|
-| conversion.png        | integrator state, force reversal and decisions of cell 7 at typical      | hand run of the convert deck |
-| kickback.png          | summing node and VINT at the comparator edge, cell 4 at typical          | hand run of the convert deck |
+| conversion.png        | integrator state, force reversal and decisions of cell 7 at typical      | hand run of the convert deck, before the clock generator of doc/failures.md, entry 28 |
+| kickback.png          | summing node and VINT at the comparator edge, cell 4 at typical          | hand run of the convert deck, before the clock generator of entry 28 |
 | model_sweep.png       | model code error against Rcell/Rref, 3277 ratios from 0.1 to 0.9          | make model-sweep |
 | cells_rt.png          | R(T)/R(27 C) of the cells, fitted curves and the model's points          | make rt-fit |
 | kelvin_matrix_layout.png | the drawn Kelvin matrix                                               | make layout |
 | ctrl_layout.png       | the routed sequencer                                                     | make flow |
+
+The model's records (model_sweep.png, cells_rt.png and their text files)
+were made before the clock generator of entry 28 and not made again; the
+model takes its comparator offset from a block run that is fired by the
+integrator's clock generator.
 
 Over the ratio sweep the model's code errs by -0.59 to +0.40 LSB against
 256 Rcell/Rref, and no code between 26 and 230 is missing

@@ -468,11 +468,21 @@ the closest is one NOR delay between the summing-node switches of phase 2
 opening and the VCM switches of phase 1 closing, two switches that join a
 top plate to nodes within millivolts of each other, and the bottom plates
 of the two sides stay three gates apart. In the same 9 us window this took
-the Newton iterations from 35,360 to 30,069. The bridges of the logic's
-outputs (cells/ctrl_cosim.sp) then got 0.2 ns edges in place of 1 ns,
-about three times the 0.06 ns edge of the kit buffer after them, which took
-them to 29,005, 18 % fewer than before. The CPU time of an iteration did
-not change (5.7 ms in runs made side by side with the cores full).
+the Newton iterations from 35,360 to 30,069, 15 % fewer; the CPU time of
+an iteration did not change (5.7 ms in runs made side by side with the
+cores full).
+
+The bridges of the logic's outputs (cells/ctrl_cosim.sp) were also given
+0.2 ns edges in place of 1 ns, which took the same window to 29,005
+iterations. The CI run of that commit (c96b078, `bash .ci/run` on a fresh
+clone, this machine) was stopped by hand after 47 minutes: by then ngspice
+had stopped with a NaN at a PHASE edge in five runs, the whole conversion
+of cell 2 at 27.1 us, the offset samples 5, 12 and 14 at 3.86, 14.11 and
+12.61 us, and the stand-in of cell 0, in about 900 us simulated in all.
+The CI run of 8912245 had three stops in about 1,900 us, all of them whole
+conversions of all_cells. Which of the two changes raised the rate
+was not found; the bridges are back at 1 ns edges, which the NaN stops of
+entries 13 and 27 were met with, and the clock generator stays.
 
 Three more measures were tried in the same window and left out. SEL0 to
 SEL7 driven by their bridges without the eight kit buffers gave the same
