@@ -478,7 +478,8 @@ iterations. The CI run of that commit (c96b078, `bash .ci/run` on a fresh
 clone, this machine) was stopped by hand after 47 minutes: by then ngspice
 had stopped with a NaN at a PHASE edge in five runs, the whole conversion
 of cell 2 at 27.1 us, the offset samples 5, 12 and 14 at 3.86, 14.11 and
-12.61 us, and the stand-in of cell 0, in about 900 us simulated in all.
+12.61 us, and the stand-in of cell 0 at 4.11 us, in about 900 us simulated
+in all.
 The CI run of 8912245 had three stops in about 1,900 us, all of them whole
 conversions of all_cells. Which of the two changes raised the rate
 was not found; the bridges are back at 1 ns edges, which the NaN stops of
