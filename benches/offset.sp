@@ -2,9 +2,7 @@ Lofkel code plus residue of a 16 + 16 cycle conversion of one cell
 * ==============================================================================
 * offset.sp                 Short conversion of one cell, code plus residue
 * ==============================================================================
-* The offset bench runs cell 0 with mismatch. The residue bench runs the
-* cells whose whole conversions stop in ngspice at typical, without
-* mismatch, in place of their all_cells figure (signoff/pending).
+* The offset bench runs cell 0 with mismatch.
 
 .param cell=0
 .param half=16
@@ -28,23 +26,15 @@ xctrl vdd 0 clk en start addr0 addr1 addr2 rdy dout phase rst preset int swap re
 * draws no current. trtol stays at the 1 that XSPICE sets for the bridges,
 * because trtol 2 stopped a run of this deck with a NaN and trtol 7 stopped
 * runs (doc/failures.md, entries 13 and 17). KLU takes about 15 % off the
-* time of an iteration. The residue bench sets sparse=1 for the sparse
-* solver, because with KLU the first 8.86 us of cell 4 are those of its
-* whole conversion, which stops there (doc/failures.md, entry 21).
+* time of an iteration.
 .option method=gear reltol=1e-4 cshunt=1f klu
 .tran 1n {3.5u + (2*half + 8)*500n} 0 10n
-
-.param sparse=0
-.csparam sparse_level={sparse}
 
 * scripts/code_residue.py turns the result file into code plus residue at
 * 256 cycles, and the offset charge per cycle from the two halves.
 
 .control
 set num_threads=1
-if sparse_level = 1
-  option sparse
-end
 save v(vdd) v(cellnum) v(halfnum) v(careanum) v(rev) v(valid) v(b) v(xcore.vint) v(xcore.vcm) v(dout)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(xcore.fa) v(xcore.xkm.ft) v(xcore.rsa) v(xcore.rsb)

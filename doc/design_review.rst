@@ -102,10 +102,11 @@ were drawn.
    * - R10
      - The CI time budget did not close with 30 full conversions.
      - medium
-     - Only code_error and all_cells run 256 cycles. Offset, supply, the
-       stand-in of all_cells and the model bench's transistor conversion
-       run 16 + 16 cycles and scale code plus residue, and the settling
-       bench runs 32 + 32.
+     - Only code_error and all_cells run 256 cycles. Offset, supply and
+       the model bench's transistor conversion run 16 + 16 cycles and
+       scale code plus residue, and the settling bench runs 32 + 32. The
+       clock generator has no gate that no interval needs (doc/failures.md,
+       entry 28).
      - The time of a full conversion and of CI in the README.
 
 2. Findings in simulation

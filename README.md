@@ -58,8 +58,8 @@ and scripts/ctrl_spice.py).
 ## 2 Results
 
 The table below lists each row of the specification with the figure of its
-bench from `signoff run` in the CI run of commit 8912245 (`bash .ci/run` on
-a fresh clone, SIGNOFF OPEN with only all_cells open). The Kelvin matrix is
+bench from `signoff run` in the CI run of commit 4468c49 (`bash .ci/run` on
+a fresh clone, every row of the specification met). The Kelvin matrix is
 simulated from its extracted netlist, and every other block from its
 schematic with junction areas and estimated wire loads. Rows that are not
 met, or not built, are listed in signoff/pending, which CI prints.
@@ -67,17 +67,17 @@ met, or not built, are listed in signoff/pending, which CI prints.
 | Row                | Limit           | tt          | ss_cold     | ff_hot      | Bench                 |
 |--------------------|-----------------|-------------|-------------|-------------|-----------------------|
 | code_error, cell 7 | at most 3 LSB   | -0.77 LSB   | +0.20 LSB   | -0.78 LSB   | convert               |
-| all_cells          | at most 3 LSB   | see below   |             |             | convert, cells 0 to 7 |
+| all_cells          | at most 3 LSB   | -0.63 to +0.30 LSB, see below |  |      | convert, cells 0 to 7 |
 | supply_shift       | at most 1 LSB   | 0.12 LSB    |             |             | supply                |
-| offset, 3 sigma    | within 0.5 LSB  | 0.09 to 0.38 LSB |        |             | offset, 16 samples    |
+| offset, 3 sigma    | within 0.5 LSB  | -0.07 to +0.46 LSB |      |             | offset, 16 samples    |
 | leakage            | at most 20 nA   |             |             | 17.05 nA    | leak                  |
 | wake_up            | at most 2 us    | 0.43 us     | 0.50 us     | 0.45 us     | wake                  |
 | startup            | at most 2 us    | 0.41 us     | 0.70 us     | 0.12 us     | startup               |
 | active_current     | at most 180 uA  | 83.4 uA     |             |             | iq                    |
-| off_current        | at most 100 nA  | 60.7 nA     |             |             | iq                    |
+| off_current        | at most 100 nA  | 60.4 nA     |             |             | iq                    |
 | ota_phase_margin   | at least 55 deg | 79.4 deg    | 75.8 deg    | 75.2 deg    | ota_loop              |
 | isrc_phase_margin  | at least 55 deg | 75.4 deg    | 74.9 deg    | 76.6 deg    | isrc_loop             |
-| model_agreement    | at most 2 LSB   | +0.28 LSB   |             |             | model                 |
+| model_agreement    | at most 2 LSB   | +0.27 LSB   |             |             | model                 |
 | logic_bench        | 0 failures      | 0           |             |             | logic (Icarus)        |
 | logic_reset        | 0 unknown bits  | 0           |             |             | logic (Icarus)        |
 | flow_setup_slack   | at least 0 ns   | 9.40 ns     |             |             | flow (slow corner)    |
@@ -85,19 +85,18 @@ met, or not built, are listed in signoff/pending, which CI prints.
 | flow_violations    | 0               | 0           |             |             | flow                  |
 
 model_agreement sets code plus residue at 256 cycles of a 16 + 16 cycle
-conversion of cell 7 on transistors (230.44) against the model's own at the
-same length (230.72) (doc/failures.md, entry 25).
+conversion of cell 7 on transistors against the model's own at the same
+length (doc/failures.md, entry 25).
 
-The conversions of all eight cells at typical are listed below. Three of
-them stop in ngspice with a NaN before their end (doc/failures.md, entries
-20 and 21), so all_cells is a 'tool:' row in signoff/pending, and a
-conversion of 16 + 16 cycles of each of these cells, read as code plus
-residue at 256 cycles, stands in for them (all_cells_short).
+The conversions of all eight cells at typical are listed below. All eight
+ran to their end in this run; before the clock generator of
+doc/failures.md, entry 28, those of cells 0, 4 and 5 stopped in ngspice
+with a NaN (entries 20, 21 and 27), and conversions of 16 + 16 cycles stood
+in for them.
 
-| Cell                  | 0       | 1     | 2     | 3     | 4       | 5        | 6     | 7     |
-|-----------------------|---------|-------|-------|-------|---------|----------|-------|-------|
-| Whole conversion (LSB) | stopped at 74.6 us | -0.46 | +0.24 | -0.63 | stopped at 8.86 us | stopped at 116.4 us | -0.56 | -0.77 |
-| 16 + 16 cycles (LSB)  | +0.19   |       |       |       | +0.19   | -0.12    |       |       |
+| Cell                   | 0     | 1     | 2     | 3     | 4     | 5     | 6     | 7     |
+|------------------------|-------|-------|-------|-------|-------|-------|-------|-------|
+| Whole conversion (LSB) | -0.40 | -0.46 | +0.24 | -0.63 | +0.30 | +0.16 | -0.56 | -0.77 |
 
 The project adds rows of its own. The offset charge of a cycle, which the
 reversal cancels in the result, must stay within 0.1 of a reference step,
@@ -109,10 +108,9 @@ parameters from the block runs of the same corner.
 
 | Row              | Limit                    | Figure                                        | Bench       |
 |------------------|--------------------------|-----------------------------------------------|-------------|
-| offset_charge    | within 0.1 step, 3 sigma | -0.072 to +0.057 step, 16 samples, tt         | offset      |
+| offset_charge    | within 0.1 step, 3 sigma | -0.082 to +0.055 step, 16 samples, tt         | offset      |
 | kelvin_settling  | within 0.2 LSB           | -0.05 LSB (forward +0.97, reverse -1.08), ss_cold | settling |
 | mirror_headroom  | at least 0.3 V           | 0.366 V, ss_cold                              | settling    |
-| all_cells_short  | within 3 LSB             | -0.12 to +0.19 LSB, cells 0, 4 and 5, tt      | residue     |
 | model_code_error | within 3 LSB             | -0.54 LSB (cell 6), tt                        | model_cells |
 
 Four faults are planted as patches to a copy, and each is caught by its row:
@@ -137,7 +135,7 @@ The Kelvin matrix (scripts/draw_kelvin_matrix.py, `make layout`) is one row
 of Rref and the eight cells, each resistor string between its dummies inside
 its own substrate tie ring, with the switches and their drivers below it.
 The figures below come from `signoff run signoff/kelvin_matrix.toml` in the
-CI run of commit 8912245 (SIGNOFF PASS).
+CI run of commit 4468c49 (SIGNOFF PASS).
 
 | Figure                          | Value                              |
 |---------------------------------|------------------------------------|
@@ -219,23 +217,23 @@ the comparator after the transfer phase has opened.
 
 ## 7 Run times
 
-These are benchmarks, not timed tests. In the CI run of commit 8912245
+These are benchmarks, not timed tests. The CI run of commit 4468c49
 (`bash .ci/run` on a fresh clone, 8 cores, this machine; exit 0, SIGNOFF
-OPEN for lofkel with only all_cells open, SIGNOFF PASS for kelvin_matrix)
-a whole conversion took 3,770 to 4,420 CPU seconds (63 to 74 CPU minutes)
-with every core shared, a 16 + 16 cycle offset sample 660 CPU seconds,
-and the iq run about 2,400. On one idle core the 16 + 16 cycle conversion
-of cell 0 took 684 CPU seconds, about 38 ms for each of its 22,600 time
-points. That CI run took 7821 s (130 minutes) with every run started at
-once (-j 64). The CI run of commit 783eafa, with sixteen runs at a time,
-took 6158 s (103 minutes) on the landing's machine, and this commit is
-back at sixteen (doc/failures.md, entry 26); its own CI run has not been
-made. Both are over the 100 minutes that CI may take (ci_time in
-signoff/pending): in the run of 8912245 the cores were full to the end,
-and the time is the
-simulation work of the locked rows, two thirds of it the ten whole
-conversions. doc/failures.md, entries 14, 17, 25 and 26, records where the
-time goes.
+PASS for lofkel and for kelvin_matrix) took 7278 s (121 minutes): 7009 s
+for the spec rows with twenty runs sharing the 8 cores, 225 s for the
+planted faults and the rest for the build and tests. In it a whole
+conversion took about 3,400 to 3,500 CPU seconds, a 16 + 16 cycle offset
+sample 500 to 550, the supply run 1,070, the settling run 980 and the iq
+run about 2,300 (CPU times sampled every 30 s). The clock generator of
+doc/failures.md, entry 28, took 15 % off the Newton iterations of a
+conversion, but in that run all ten whole conversions ran to their end,
+where three had stopped early before. The commit after it leaves out the
+three stand-in conversions of cells 0, 4 and 5 (about 2,300 CPU seconds),
+which no longer stand in for anything; no CI run has been made of it. CI
+is over the 100 minutes that it may take (ci_time in signoff/pending): the
+time is the simulation work of the locked rows, two thirds of it the ten
+whole conversions. doc/failures.md, entries 14, 17, 25, 26 and 28, records
+where the time goes.
 
 ## 8 Documents
 

@@ -70,7 +70,7 @@ capacitors are on it.
 
 The table below gives every row of the specification, and the project's
 own rows, with the figure of its bench from `signoff run` in the CI run of
-commit 8912245 (`bash .ci/run` on a fresh clone). The source says whether
+commit 4468c49 (`bash .ci/run` on a fresh clone). The source says whether
 the figure comes from the transistors with the Kelvin matrix extracted
 (extracted), from schematics alone (schematic), from the real-number model
 (model), or from the logic.
@@ -78,21 +78,20 @@ the figure comes from the transistors with the Kelvin matrix extracted
 | Row                | Limit            | Figure                                  | Corner                | Source    | Run |
 |--------------------|------------------|-----------------------------------------|-----------------------|-----------|-----|
 | code_error, cell 7 | at most 3 LSB    | -0.77 / +0.20 / -0.78 LSB               | tt / ss_cold / ff_hot | extracted | CI  |
-| all_cells          | at most 3 LSB    | -0.77 to +0.24 LSB, cells 1, 2, 3, 6, 7 | tt                    | extracted | CI  |
-| all_cells_short    | within 3 LSB     | +0.19, +0.19, -0.12 LSB, cells 0, 4, 5  | tt                    | extracted | CI  |
+| all_cells          | at most 3 LSB    | -0.77 to +0.30 LSB, cells 0 to 7        | tt                    | extracted | CI  |
 | supply_shift       | at most 1 LSB    | 0.12 LSB                                | tt                    | extracted | CI  |
-| offset, 3 sigma    | within 0.5 LSB   | 0.09 to 0.38 LSB, 16 samples            | tt                    | extracted | CI  |
-| offset_charge      | within 0.1 step  | -0.072 to +0.057 step, 16 samples       | tt                    | extracted | CI  |
+| offset, 3 sigma    | within 0.5 LSB   | -0.07 to +0.46 LSB, 16 samples          | tt                    | extracted | CI  |
+| offset_charge      | within 0.1 step  | -0.082 to +0.055 step, 16 samples       | tt                    | extracted | CI  |
 | leakage            | at most 20 nA    | 17.05 nA                                | ff_hot                | extracted | CI  |
 | wake_up            | at most 2 us     | 0.43 / 0.50 / 0.45 us                   | tt / ss_cold / ff_hot | extracted | CI  |
 | startup            | at most 2 us     | 0.41 / 0.70 / 0.12 us                   | tt / ss_cold / ff_hot | extracted | CI  |
 | active_current     | at most 180 uA   | 83.4 uA                                 | tt                    | extracted | CI  |
-| off_current        | at most 100 nA   | 60.7 nA                                 | tt                    | extracted | CI  |
+| off_current        | at most 100 nA   | 60.4 nA                                 | tt                    | extracted | CI  |
 | ota_phase_margin   | at least 55 deg  | 79.4 / 75.8 / 75.2 deg                  | tt / ss_cold / ff_hot | schematic | CI  |
 | isrc_phase_margin  | at least 55 deg  | 75.4 / 74.9 / 76.6 deg                  | tt / ss_cold / ff_hot | schematic | CI  |
 | kelvin_settling    | within 0.2 LSB   | -0.05 LSB (halves +0.97, -1.08)         | ss_cold               | extracted | CI  |
 | mirror_headroom    | at least 0.3 V   | 0.366 V                                 | ss_cold               | extracted | CI  |
-| model_agreement    | at most 2 LSB    | +0.28 LSB (model 230.72, transistors 230.44) | tt                    | model, extracted | CI  |
+| model_agreement    | at most 2 LSB    | +0.27 LSB (model 230.72, transistors 230.45) | tt                    | model, extracted | CI  |
 | model_code_error   | within 3 LSB     | -0.54 LSB (cell 6)                      | tt                    | model     | CI  |
 | logic_bench        | 0 failures       | 0                                       |                       | logic     | CI  |
 | logic_reset        | 0 unknown bits   | 0                                       |                       | logic     | CI  |
@@ -100,10 +99,8 @@ the figure comes from the transistors with the Kelvin matrix extracted
 | flow_hold_slack    | at least 0 ns    | 0.18 ns                                 | fast                  | routed    | CI  |
 | flow_violations    | 0                | 0                                       |                       | routed    | CI  |
 
-The whole conversions of cells 0, 4 and 5 at typical stop in ngspice before
-their end, at the first time step after a PHASE edge, so their all_cells
-figures are missing. A conversion of 16 + 16 cycles of each, read as code
-plus residue at 256 cycles, stands in for them (all_cells_short).
+All eight whole conversions at typical ran to their end (-0.40, -0.46,
++0.24, -0.63, +0.30, +0.16, -0.56 and -0.77 LSB for cells 0 to 7).
 model_agreement sets the code plus residue of a 16 + 16 cycle conversion of
 cell 7 on transistors against the model's own at the same length.
 
@@ -156,7 +153,7 @@ at about 40,000 um2 until the other blocks are drawn.
 
 ## 7 Supply current and energy
 
-The macro draws 83.4 uA from 1.2 V during a conversion and 60.7 nA powered
+The macro draws 83.4 uA from 1.2 V during a conversion and 60.4 nA powered
 down, with CLK running, at typical and 27 C. A conversion of 132 us then
 takes 13.2 nJ, and with the 2 us wake time 13.4 nJ per code.
 

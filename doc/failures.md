@@ -492,3 +492,16 @@ logic reach its analog block through a kit buffer, as on the chip. A 20 ns
 maximum step saved 1 % of the iterations, as in entry 17. FIRE taken from
 the late phase 2, so that the comparator fires two gates sooner, gave
 28,986 iterations against 29,005.
+
+The CI run of commit 4468c49 (the clock generator above, bridges at 1 ns,
+twenty runs at a time; `bash .ci/run` on a fresh clone, 8 cores, this
+machine) ended with exit 0 in 7278 s: SIGNOFF PASS for both configurations,
+7009 s for the spec rows and 225 s for the planted faults. No run stopped
+with a NaN, and all eight whole conversions at typical ran to their end
+(-0.63 to +0.30 LSB), so all_cells is met and its 'tool:' row is gone,
+with the stand-in conversions of cells 0, 4 and 5 in the commit after.
+Because those three conversions now run the whole 135 us, the run did
+about as much simulation work as that of 8912245, and CI stays over its
+100 minutes (ci_time in signoff/pending). Which runs stop is a property of
+each netlist's Newton path (entries 21 and 27), so any later change to the
+converter's circuit or decks may bring stops back.
