@@ -169,6 +169,8 @@ crossings: rtl layout
 # 0.4 % more CPU a run for each run beyond eight) put twenty at a time 7 %
 # ahead of sixteen, because the iq run, whose row comes late, then starts
 # sooner; sixty-four at a time matched the measured 7516 s of that run.
+# With twenty, the CI run of 4468c49 took 7009 s for the spec rows; sixteen
+# was not run on the same commit, so the 7 % is the model's, not measured.
 
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CONFIG  := signoff/lofkel.toml
