@@ -61,8 +61,11 @@ The table below lists each row of the specification with the figure of its
 bench from `signoff run` in the CI run of commit 4468c49 (`bash .ci/run` on
 a fresh clone, every row of the specification met). The Kelvin matrix is
 simulated from its extracted netlist, and every other block from its
-schematic with junction areas and estimated wire loads. Rows that are not
-met, or not built, are listed in signoff/pending, which CI prints.
+schematic with junction areas and estimated wire loads. The offset row
+reads code plus residue of cell 0, 16 + 16 cycles scaled to 256, against
+256 Rcell/Rref; the rounding of the final decision is left out and is part
+of code_error. Rows that are not met, or not built, are listed in
+signoff/pending, which CI prints.
 
 | Row                | Limit           | tt          | ss_cold     | ff_hot      | Bench                 |
 |--------------------|-----------------|-------------|-------------|-------------|-----------------------|

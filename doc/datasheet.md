@@ -73,7 +73,9 @@ own rows, with the figure of its bench from `signoff run` in the CI run of
 commit 4468c49 (`bash .ci/run` on a fresh clone). The source says whether
 the figure comes from the transistors with the Kelvin matrix extracted
 (extracted), from schematics alone (schematic), from the real-number model
-(model), or from the logic.
+(model), or from the logic. The offset row reads code plus residue of cell
+0, 16 + 16 cycles scaled to 256, against 256 Rcell/Rref; the rounding of the
+final decision is left out and is part of code_error.
 
 | Row                | Limit            | Figure                                  | Corner                | Source    | Run |
 |--------------------|------------------|-----------------------------------------|-----------------------|-----------|-----|
