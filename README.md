@@ -230,9 +230,9 @@ sample 500 to 550, the supply run 1,070, the settling run 980 and the iq
 run about 2,300 (CPU times sampled every 30 s). The clock generator of
 doc/failures.md, entry 28, took 15 % off the Newton iterations of a
 conversion, but in that run all ten whole conversions ran to their end,
-where three had stopped early before. The commit after it leaves out the
-three stand-in conversions of cells 0, 4 and 5 (about 2,300 CPU seconds),
-which no longer stand in for anything; no CI run has been made of it. CI
+where three had stopped early before. Commit ba2cd53, which leaves out
+the three stand-in conversions of cells 0, 4 and 5 (about 2,300 CPU
+seconds), passed CI in 6523 s (109 minutes) on the landing's machine. CI
 is over the 100 minutes that it may take (ci_time in signoff/pending): the
 time is the simulation work of the locked rows, two thirds of it the ten
 whole conversions. doc/failures.md, entries 14, 17, 25, 26 and 28, records
