@@ -220,23 +220,22 @@ the comparator after the transfer phase has opened.
 
 ## 7 Run times
 
-These are benchmarks, not timed tests. The CI run of commit 4468c49
+These are benchmarks, not timed tests. The CI run of commit 1c5f489
 (`bash .ci/run` on a fresh clone, 8 cores, this machine; exit 0, SIGNOFF
-PASS for lofkel and for kelvin_matrix) took 7278 s (121 minutes): 7009 s
-for the spec rows with twenty runs sharing the 8 cores, 225 s for the
-planted faults and the rest for the build and tests. In it a whole
-conversion took about 3,400 to 3,500 CPU seconds, a 16 + 16 cycle offset
-sample 500 to 550, the supply run 1,070, the settling run 980 and the iq
-run about 2,300 (CPU times sampled every 30 s). The clock generator of
-doc/failures.md, entry 28, took 15 % off the Newton iterations of a
-conversion, but in that run all ten whole conversions ran to their end,
-where three had stopped early before. Commit ba2cd53, which leaves out
-the three stand-in conversions of cells 0, 4 and 5 (about 2,300 CPU
-seconds), passed CI in 6523 s (109 minutes) on the landing's machine. CI
-is over the 100 minutes that it may take (ci_time in signoff/pending): the
-time is the simulation work of the locked rows, two thirds of it the ten
-whole conversions. doc/failures.md, entries 14, 17, 25, 26 and 28, records
-where the time goes.
+PASS for lofkel and for kelvin_matrix, every figure the same as in the run
+of 4468c49) took 4381 s (73 minutes): 4196 s for the spec rows with twenty
+runs sharing the 8 cores, 132 s for the planted faults of the converter
+and the rest for the build, the tests and the matrix's own configuration.
+In it a whole conversion took 3,820 to 4,190 s from start to end, a
+16 + 16 cycle offset sample 900 to 970 s, the supply run 1,880 s, the
+settling run 1,050 s and the iq run 2,300 s (times of the run folders'
+files). Commit ba2cd53, which simulates the same runs, passed CI in 6523 s
+(109 minutes) on the landing's machine, and the run of 4468c49, with three
+more conversions, took 7278 s here. CI is over the 100 minutes that it may
+take on the landing's machine (ci_time in signoff/pending): the time is
+the simulation work of the locked rows, two thirds of it the ten whole
+conversions. doc/failures.md, entries 14, 17, 25, 26 and 28, records where
+the time goes.
 
 ## 8 Documents
 
