@@ -231,7 +231,7 @@ In it a whole conversion took 3,820 to 4,190 s from start to end, a
 settling run 1,050 s and the iq run 2,300 s (times of the run folders'
 files). Commit ba2cd53, which simulates the same runs, passed CI in 6523 s
 (109 minutes) on the landing's machine, and the run of 4468c49, with three
-more conversions, took 7278 s here. CI is over the 100 minutes that it may
+more 16 + 16 cycle conversions, took 7278 s here. CI is over the 100 minutes that it may
 take on the landing's machine (ci_time in signoff/pending): the time is
 the simulation work of the locked rows, two thirds of it the ten whole
 conversions. doc/failures.md, entries 14, 17, 25, 26 and 28, records where
